@@ -1,0 +1,48 @@
+# Ruftune: build, tests and sign-off.
+#   make rtl                       the logic for d_cosim (build/rtl/ruftune_cosim.vvp)
+#   make sim BENCH=ac CORNER=tt    one bench at one corner, through signoff sim
+#   make test                      the project's own tests (measurements, decks)
+#   make signoff                   the whole sign-off run
+#   make check                     test, then signoff: the test command of the README and CI
+#   make synth                     the rounding script's response against the ideal
+#   make dacstr                    type out cells/dacstr.sp again from its generator
+
+BENCH ?= function
+CORNER ?= tt
+CONFIG := signoff/ruftune.toml
+PYTHON ?= python3
+VVP := build/rtl/ruftune_cosim.vvp
+
+.PHONY: all rtl sim test signoff check synth dacstr clean
+
+all: rtl
+
+rtl: $(VVP)
+
+$(VVP): rtl/ruftune_cosim.sv rtl/ruftune_ctrl.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s ruftune_cosim rtl/ruftune_cosim.sv rtl/ruftune_ctrl.sv
+
+sim: rtl
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+test: rtl
+	tclsh tests/test_meas.tcl
+	tclsh tests/test_draws.tcl
+	$(PYTHON) cells/gen_dacstr.py | cmp -s - cells/dacstr.sp || { echo "cells/dacstr.sp differs from what cells/gen_dacstr.py types"; exit 1; }
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+check: test signoff
+
+synth:
+	mkdir -p build/synth
+	$(PYTHON) scripts/synth.py build/synth/response.txt
+	tclsh scripts/synth_meas.tcl build/synth/response.txt
+
+dacstr:
+	$(PYTHON) cells/gen_dacstr.py > cells/dacstr.sp
+
+clean:
+	rm -rf build

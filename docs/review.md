@@ -1,0 +1,32 @@
+# Ruftune review table
+
+The project's own answer to each finding of the design review of the plan
+(Design review of the plan, its table R1..R10) and to each case of the second
+review of the plan (issue 4), with the test or run that answers it and its
+state. "Answered" means the named test or run exists and its figure is
+printed in every run of it; whether the figure meets its limit is in the
+results table of the README and in signoff/pending.
+
+## First review (R1..R10)
+
+| # | finding | test or run | state |
+|---|---|---|---|
+| R1 | rcell conductance follows the common mode of its ends | `ac_cm_hi` and `ac_cm_lo`: the `ac` bench with the input common mode at vcm + 1 mV and vcm - 1 mV, at ff_cold, rows of the project's own configuration; `ac` prints the output common-mode error of each OTA position (`cm_err_*_mv`) | answered |
+| R2 | tau budget left out the replica OTA's offset; a slope-based figure hides it | `cal` prints tau_err_pct as the replica's own R C at the frozen code (the voltage across its rcells over its output slope, in a ramp at that code, one mismatch draw with the calibration); tests/test_draws.tcl shows that the calibration deck and a measurement deck of one seed draw alike | answered, but for the test that plants a known offset in a copy and sees it in the figure: open, not written yet |
+| R3 | a 0.4 V threshold needs twice the OTA's swing | `cal` at every corner prints the replica's output extremes during the search (`replica_yp_max` ...) and the replica OTA's gain in the ramp (`ota_gain_db`) | answered |
+| R4 | binary search rounds down by up to a full step | the DAC searches at mid-steps (two half units, one shorted at a time: `dac` bench, `half_step_lsb`); `cal` at ff_cold | the logic bench's nearest-code case is open: it comes with the logic bench |
+| R5 | start-up and failure handling were open loop | `startup` (bias on a 10 ms ramp, a step start and a forced dead start, bias_ok threshold) | open for rst_n released part-way up the ramp with the whole circuit, and for the logic bench's stuck-comparator and railed-code cases: they come with the logic bench |
+| R6 | the replica's tap current loads the DAC string and vanishes at power-down | the replica's taps are on their own string (`refstr`), with a dummy load at power-down; `cal` prints `vc_step_mv`, vc at the frozen code with the replica running against vc with it powered down | answered |
+| R7 | the frozen code does not hold the edge when the die temperature moves | recorded run: calibrate at one temperature end, run at the other | open: comes with the corners issue (see also the second review, case 1) |
+| R8 | no ripple budget | `make synth`: scripts/synth.py's rounded response against the ideal, measured by scripts/meas.tcl; `ac` at every corner | answered |
+| R9 | the calibration bench measured a state the filter never runs in | `cal` ramps the replica at the frozen code in the same draw; tests/test_draws.tcl | answered |
+| R10 | comparator off-state, THD window, overload recovery, vcbuf load | `cal` prints the comparator's output when powered down (`cmp_off_v`); `thd` starts its window 5 ms after the tone; vcbuf settling and phase margin over 5..60 pF in `vcbuf_loop` | overload recovery at twice full scale: open, not run yet |
+
+## Second review (issue 4)
+
+| # | case | shortest run | state |
+|---|---|---|---|
+| 1 | the frozen code lets the cutoff drift when the temperature moves after start-up | SECOND_1 | open, listed in signoff/pending |
+| 2 | shorting one half unit does not move the DAC by half a step | SECOND_2 | fixed |
+| 3 | the tau budget omits the replica OTA's ramp lag | SECOND_3 | SECOND_3_STATE |
+| 4 | bias_ok can start the only calibration below the minimum supply | SECOND_4 | fixed in the port table (datasheet) |

@@ -33,8 +33,8 @@ set ramp [join [list \
     ".meas tran v2 find par('v(xdut.yp) - v(xdut.yn)') at=$t2" \
     ".meas tran r1 find par('(v(xdut.thi) - v(xdut.xrep.xn)) - (v(xdut.tlo) - v(xdut.xrep.xp))') at=$t1" \
     ".meas tran r2 find par('(v(xdut.thi) - v(xdut.xrep.xn)) - (v(xdut.tlo) - v(xdut.xrep.xp))') at=$t2" \
-    ".meas tran x1 find par('v(xdut.xrep.oi_p) - v(xdut.xrep.oi_n)') at=$t1" \
-    ".meas tran x2 find par('v(xdut.xrep.oi_p) - v(xdut.xrep.oi_n)') at=$t2" \
+    ".meas tran x1 find par('v(xdut.xrep.xn) - v(xdut.xrep.xp)') at=$t1" \
+    ".meas tran x2 find par('v(xdut.xrep.xn) - v(xdut.xrep.xp)') at=$t2" \
     ".meas tran vc_on find v(vc) at=$t2"] \n]
 set text [bench::run [bench::deck ramp ramp {clk low release never} $ramp tuner]]
 foreach name {v1 v2 r1 r2 x1 x2 vc_on} {

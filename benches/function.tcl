@@ -2,9 +2,9 @@
 # calibration, then a 1 kHz tone of 100 mVpp differential passes. One transient.
 # Figures: gain_1k_db (output over input at 1 kHz, over 2 periods from 2.5 ms,
 # well after the calibration ends near 70 us and T2's 0.68 ms ringing),
-# idd_ua (supply current after calibration, averaged over 100..190 us with the
+# idd_ua (supply current after calibration, averaged over 75..98 us with the
 # clock still toggling at the ICG's input), code, cal_cycles. The bench's clock
-# stops after 200 cycles, which keeps the 4.5 ms of the tone affordable; psrr
+# stops after 100 cycles, which keeps the 4.5 ms of the tone affordable; psrr
 # measures with the clock toggling.
 source [file join [file dirname [file dirname [file normalize [info script]]]] scripts bench.tcl]
 source [file join $bench::root scripts meas.tcl]
@@ -13,25 +13,23 @@ set dir [bench::setting DIR]
 set t0 2.5e-3
 set stop 4.55e-3
 set tran [join [list \
-    ".options method=gear klu xtrtol=7" \
-    ".tran 100n [expr {$stop + 10e-6}] 0 2u" \
-    ".meas tran t_rel when v(rst_n)={vdd/2} rise=1" \
-    ".meas tran t_done when v(cal_done)={vdd/2} rise=1" \
-    ".meas tran cal_cycles param='(t_done - t_rel) / $bench::period'" \
-    ".meas tran idd avg i(vsup) from=100u to=190u" \
-    ".meas tran done_level find v(cal_done) at=$stop" \
-    ".meas tran c0 find v(code0) at=$stop" ".meas tran c1 find v(code1) at=$stop" \
-    ".meas tran c2 find v(code2) at=$stop" ".meas tran c3 find v(code3) at=$stop" \
-    ".meas tran c4 find v(code4) at=$stop" ".meas tran c5 find v(code5) at=$stop" \
-    ".meas tran c6 find v(code6) at=$stop" \
+    ".options method=gear klu rshunt=1e12 itl1=500 xtrtol=7" \
     ".control" \
-    "run" \
+    "tran 100n [expr {$stop + 10e-6}] 0 2u" \
+    "meas tran t_rel when v(rst_n)=[expr {[bench::setting VDD] / 2}] rise=1" \
+    "meas tran idd avg i(vsup) from=75u to=98u" \
+    "meas tran done_level find v(cal_done) at=$stop" \
+    "meas tran c0 find v(code0) at=$stop" "meas tran c1 find v(code1) at=$stop" \
+    "meas tran c2 find v(code2) at=$stop" "meas tran c3 find v(code3) at=$stop" \
+    "meas tran c4 find v(code4) at=$stop" "meas tran c5 find v(code5) at=$stop" \
+    "meas tran c6 find v(code6) at=$stop" \
+    "meas tran t_done when v(cal_done)=[expr {[bench::setting VDD] / 2}] rise=1" \
     "let vo = v(outp) - v(outn)" \
     "let vi = v(sig_p) - v(sig_n)" \
     "wrdata [file join $dir out.txt] vo" \
     "wrdata [file join $dir in.txt] vi" \
     ".endc"] \n]
-set text [bench::run [bench::deck function live {sig {sin(0 0.025 1k)} clk 200} $tran]]
+set text [bench::run [bench::deck function live {sig {sin(0 0.025 1k)} clk 100} $tran] {t_done}]
 set vdd [bench::setting VDD]
 if {[bench::value $text done_level] < $vdd / 2} {
     error "function: cal_done never rose"
@@ -47,4 +45,4 @@ set in [meas::amplitude [meas::read_table [file join $dir in.txt] 2] 1000 $t0 2]
 bench::figure gain_1k_db [expr {20 * log10($out / $in)}]
 bench::figure idd_ua [expr {-1e6 * [bench::value $text idd]}]
 bench::figure code $code
-bench::figure cal_cycles [bench::value $text cal_cycles]
+bench::figure cal_cycles [expr {([bench::value $text t_done] - [bench::value $text t_rel]) / $bench::period}]

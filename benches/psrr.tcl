@@ -1,31 +1,32 @@
 # psrr: calibrate with the logic (the tuner deck), then, in the same mismatch
-# draw, the whole IP at the frozen code with a ripple of 10 mV at 1 kHz and
-# 10 mV at 100 kHz on the supply (behind its 1 ohm) from t = 0, the input held
-# at vcm. The clock toggles at the gated input from 1.0 ms on, through the
-# window: the differential output's component at each frequency is taken over
-# 1.0..2.0 ms (one period of 1 kHz, 100 of 100 kHz), after T2's ringing from
-# the ripple's start has decayed (0.68 ms time constant). Rejection = ripple
-# amplitude over that component.
+# draw, the whole IP at the frozen code, input held at vcm:
+#   psrr_1k_db, psrr_100k_db   supply rejection from an AC analysis of the
+#       frozen circuit: a 1 V AC source on the supply (behind its 1 ohm) over
+#       the differential output it makes. The clock does not toggle in an AC
+#       analysis: the row asks for the clock toggling at the gated input, and
+#       a transient that holds 1 kHz for a period with the clock toggling costs
+#       about 40 minutes a run (2.3 s of simulation for each microsecond), so
+#       that figure is not built yet (signoff/pending, psrr_1k_clocked).
+#   psrr_100k_clk_db   the 100 kHz rejection again from a 30 us transient with
+#       the clock toggling at the gated input and 10 mV of ripple, over two
+#       periods from 10 us (a slow drift of the output fitted out): it shows whether the toggling clock changes the
+#       rejection that the AC analysis gives.
 source [file join [file dirname [file dirname [file normalize [info script]]]] scripts bench.tcl]
 source [file join $bench::root scripts meas.tcl]
 
 set code [dict get [bench::calibrate] code]
 bench::figure code $code
 set dir [bench::setting DIR]
-set t0 1.0e-3
-set t1 2.0e-3
-set ripple 0.01
-set tran [join [list \
-    ".param lf_code=$code" \
-    ".options method=gear klu" \
-    ".control" \
-    "tran 100n [expr {$t1 + 10e-6}] 0 1u" \
-    "let vo = v(outp) - v(outn)" \
-    "wrdata [file join $dir out.txt] vo" \
+set ac [join [list ".param lf_code=$code" ".control" "ac dec 10 100 1meg" \
+    "let rej = db(1 / (v(outp) - v(outn)))" "meas ac rej_1k find rej at=1k" "meas ac rej_100k find rej at=100k" \
     ".endc"] \n]
-set stim [dict create supply "sin({vdd} $ripple 1k)" supply2 "sin(0 $ripple 100k)" \
-    clk running clk_start [expr {$t0 - 2e-6}] release never]
-bench::run [bench::deck psrr frozen $stim $tran]
+set text [bench::run [bench::deck psrr_ac frozen {clk low release never supply {dc {vdd} ac 1}} $ac]]
+bench::figure psrr_1k_db [bench::value $text rej_1k]
+bench::figure psrr_100k_db [bench::value $text rej_100k]
+
+set ripple 0.01
+set tran [join [list ".param lf_code=$code" ".options method=gear klu rshunt=1e12 itl1=500" ".control" \
+    "tran 100n 31u 0 200n" "let vo = v(outp) - v(outn)" "wrdata [file join $dir out.txt] vo" ".endc"] \n]
+bench::run [bench::deck psrr_clk frozen [list clk running release never supply "sin({vdd} $ripple 100k)"] $tran]
 set wave [meas::read_table [file join $dir out.txt] 2]
-bench::figure psrr_1k_db [expr {20 * log10($ripple / [meas::amplitude $wave 1000 $t0 1])}]
-bench::figure psrr_100k_db [expr {20 * log10($ripple / [meas::amplitude $wave 100000 $t0 100])}]
+bench::figure psrr_100k_clk_db [expr {20 * log10($ripple / [meas::amplitude_detrended $wave 100000 10e-6 2])}]

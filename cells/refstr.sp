@@ -1,31 +1,28 @@
 * refstr: the second res_high_po string from vref (1.2 V), 24 units of 6.29 kohm,
 * 8.0 uA. It gives the filter's common mode and the replica's taps, centred on it:
 *   vcm  0.35 V  (7 units)  every CMFB's reference and an output; gates only
-*   tlo  0.20 V  (4 units)  replica input, p side       thi 0.50 V (10 units), n side
-*   plo  tlo + 3.1 mV       replica precharge, p side   phi thi - 3.1 mV, n side
-* Vin = thi - tlo = 0.300 V and Vth = phi - plo = 0.294 V: the precharge taps sit
-* 0.06 unit inside the input taps, so that the threshold is 2.1% below Vin. That
-* cancels the typical part of what makes the ramp late: the replica OTA's lag
-* behind a ramp (about 1/(beta 2 pi GBW), 1% of N T) and the input taps' drop
-* under the replica's 36 nA (about 2 mV on a 36 kohm tap, 0.7%).
+*   tlo  0.20 V  (4 units)  the replica's input and precharge, p side
+*   thi  0.50 V  (10 units) the replica's input and precharge, n side
+* Vin = Vth = thi - tlo = 0.300 V. The replica precharges from the same taps
+* that feed its rcells, so the taps' drop under its 36 nA (about 2 mV) enters
+* Vin and Vth alike and leaves their ratio. A first cut put the precharge 3 mV
+* inside the input taps to cancel a ramp lag that the auto-zeroed replica does
+* not have; the cal bench read tau 2.2% low at tt with it (docs/failures.md).
 * The replica's load on these taps never steps: its input stays connected
 * through reset, and at power-down its virtual grounds go to vcm (a dummy load
 * of the same current).
-* Unit: w 1.41 l 26.1 (head 221 ohm + body); the 0.06-unit pieces and the rest of
-* their units are of the same width.
-.subckt refstr vref vcm thi tlo phi plo vssa
+* Unit: w 1.41 l 26.1 (head 221 ohm + body 6.07 kohm).
+.subckt refstr vref vcm thi tlo vssa
 xu1 vssa n1 vssa sky130_fd_pr__res_high_po w=1.41 l=26.1
 xu2 n1 n2 vssa sky130_fd_pr__res_high_po w=1.41 l=26.1
 xu3 n2 n3 vssa sky130_fd_pr__res_high_po w=1.41 l=26.1
 xu4 n3 tlo vssa sky130_fd_pr__res_high_po w=1.41 l=26.1
-xu5a tlo plo vssa sky130_fd_pr__res_high_po w=1.41 l=0.43 $ 0.06 unit (377 ohm)
-xu5b plo n5 vssa sky130_fd_pr__res_high_po w=1.41 l=24.37 $ the rest of unit 5
+xu5 tlo n5 vssa sky130_fd_pr__res_high_po w=1.41 l=26.1
 xu6 n5 n6 vssa sky130_fd_pr__res_high_po w=1.41 l=26.1
 xu7 n6 vcm vssa sky130_fd_pr__res_high_po w=1.41 l=26.1
 xu8 vcm n8 vssa sky130_fd_pr__res_high_po w=1.41 l=26.1
 xu9 n8 n9 vssa sky130_fd_pr__res_high_po w=1.41 l=26.1
-xu10a n9 phi vssa sky130_fd_pr__res_high_po w=1.41 l=24.37
-xu10b phi thi vssa sky130_fd_pr__res_high_po w=1.41 l=0.43 $ 0.06 unit
+xu10 n9 thi vssa sky130_fd_pr__res_high_po w=1.41 l=26.1
 xu11 thi n11 vssa sky130_fd_pr__res_high_po w=1.41 l=26.1
 xu12 n11 n12 vssa sky130_fd_pr__res_high_po w=1.41 l=26.1
 xu13 n12 n13 vssa sky130_fd_pr__res_high_po w=1.41 l=26.1

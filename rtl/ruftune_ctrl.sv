@@ -9,15 +9,17 @@
 //
 //   cyc     0    1    2    3    4    5    6    7    8
 //   rep_pre 1    1    0    0    0    0    0    0    0   precharge, vc settles
-//   rep_run 0    0    1    1    1    1    1    1    0   ramp, N = 6 periods
+//   rep_run 0    0    1    1    1    1    1    1    1   ramp, N = 6 periods
 //   rep_chop0    0    0    0    0    1    1    1    1   OTA chopped at mid-ramp
 //   cmp_clk 0    0    0    0    0    0    0    0    1   strobe cycle
 //
 // Every output is a flip-flop on gclk, so rep_run rises on the edge that
 // starts cyc 2 and cmp_clk rises on the edge that starts cyc 8: the ramp is
-// six clock periods between two edges of the same clock. rep_chop stays high
-// through the strobe cycle so that no switch moves while the comparator
-// decides; it falls with the next precharge. The comparator's SR latch holds
+// six clock periods between two edges of the same clock. rep_run and
+// rep_chop stay high through the strobe cycle so that no switch moves while
+// the comparator decides (an open integrator's outputs run away); they fall
+// with the next precharge. (The replica auto-zeroes and leaves rep_chop
+// unused.) The comparator's SR latch holds
 // its decision, and cmp is sampled on the edge that ends the strobe cycle,
 // where the next trial bit is set. cmp = 1: the replica output was above zero
 // at N T, its time constant is short, vc is high: clear the trial bit.
@@ -212,8 +214,10 @@ module ruftune_ctrl_core (
                         // precharge and ramp cycles
                         cyc      <= cyc + 4'd1;
                         rep_pre  <= (cyc + 4'd1) <  CYC_RUN;
-                        rep_run  <= ((cyc + 4'd1) >= CYC_RUN)
-                                    && ((cyc + 4'd1) <  CYC_STRB);
+                        // the ramp goes on through the strobe cycle, so the
+                        // replica keeps its feedback while the comparator
+                        // decides; the next precharge ends it
+                        rep_run  <= (cyc + 4'd1) >= CYC_RUN;
                         rep_chop <= (cyc + 4'd1) >= CYC_CHOP;
                         cmp_clk  <= (cyc + 4'd1) == CYC_STRB;
                     end

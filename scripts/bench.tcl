@@ -202,7 +202,7 @@ proc bench::calibrate {} {
         set stop [expr {$t_release + $cycles * $period}]
         set end [expr {$stop + $period / 2}]
         set analysis [join [list \
-            ".options method=gear klu xtrtol=7" \
+            ".options method=gear klu rshunt=1e12 itl1=500 xtrtol=7" \
             ".tran 100n $end" \
             ".meas tran t_rel when v(rst_n)={vdd/2} rise=1" \
             ".meas tran t_done when v(cal_done)={vdd/2} rise=1" \

@@ -6,6 +6,7 @@
 #   meas::stop_loss RESP F1 F2      least loss from F1 to F2, dB (positive)
 #   meas::thd WAVE F0 T0 NPER       THD of the tone F0 over NPER periods from T0, dB
 #   meas::amplitude WAVE F0 T0 NPER the peak amplitude of the component at F0
+#   meas::amplitude_detrended ...   the same with a straight-line drift fitted out
 #
 # RESP is a list of {hz db} pairs in rising frequency; WAVE a list of {s volts}
 # pairs in rising time. Every proc fails (error) with a message that says what
@@ -179,6 +180,53 @@ proc meas::bin {samples cycles} {
 proc meas::amplitude {wave f0 t0 nper {points 256}} {
     set t1 [expr {$t0 + $nper / double($f0)}]
     return [meas::bin [meas::resample $wave $t0 $t1 [expr {$nper * $points}]] $nper]
+}
+
+# The same, with a slow drift fitted out: least squares of a + b t +
+# c cos(w t) + d sin(w t) over the window (a straight line alone, taken out
+# first, would also take the part of the tone that correlates with it).
+proc meas::amplitude_detrended {wave f0 t0 nper {points 256}} {
+    set t1 [expr {$t0 + $nper / double($f0)}]
+    set samples [meas::resample $wave $t0 $t1 [expr {$nper * $points}]]
+    set n [llength $samples]
+    set pi [expr {acos(-1)}]
+    # normal equations A x = y for the basis {1, k/n, cos, sin}
+    for {set i 0} {$i < 4} {incr i} {
+        set y($i) 0.0
+        for {set j 0} {$j < 4} {incr j} {
+            set a($i,$j) 0.0
+        }
+    }
+    set k 0
+    foreach v $samples {
+        set ph [expr {2 * $pi * $nper * $k / double($n)}]
+        set f [list 1.0 [expr {$k / double($n)}] [expr {cos($ph)}] [expr {sin($ph)}]]
+        for {set i 0} {$i < 4} {incr i} {
+            set y($i) [expr {$y($i) + [lindex $f $i] * $v}]
+            for {set j 0} {$j < 4} {incr j} {
+                set a($i,$j) [expr {$a($i,$j) + [lindex $f $i] * [lindex $f $j]}]
+            }
+        }
+        incr k
+    }
+    # Gaussian elimination (the matrix is positive definite)
+    for {set i 0} {$i < 4} {incr i} {
+        for {set r [expr {$i + 1}]} {$r < 4} {incr r} {
+            set m [expr {$a($r,$i) / $a($i,$i)}]
+            for {set j $i} {$j < 4} {incr j} {
+                set a($r,$j) [expr {$a($r,$j) - $m * $a($i,$j)}]
+            }
+            set y($r) [expr {$y($r) - $m * $y($i)}]
+        }
+    }
+    for {set i 3} {$i >= 0} {incr i -1} {
+        set x($i) $y($i)
+        for {set j [expr {$i + 1}]} {$j < 4} {incr j} {
+            set x($i) [expr {$x($i) - $a($i,$j) * $x($j)}]
+        }
+        set x($i) [expr {$x($i) / $a($i,$i)}]
+    }
+    return [expr {hypot($x(2), $x(3))}]
 }
 
 proc meas::thd {wave f0 t0 nper {nharm 9}} {

@@ -114,6 +114,15 @@ set amp [meas::amplitude $wave 1000 2e-3 10]
 check "amplitude of a known 0.2 V tone within 0.05%" [expr {abs($amp / 0.2 - 1) < 5e-4}] "($amp)"
 set amp3 [meas::amplitude $wave 3000 2e-3 30]
 check "amplitude of its 0.8 mV third harmonic within 1%" [expr {abs($amp3 / 0.0008 - 1) < 0.01}] "($amp3)"
+set drifting {}
+foreach pair $wave {
+    lassign $pair t v
+    lappend drifting [list $t [expr {$v * 0.01 + 0.5 * $t}]]
+}
+set plain [meas::amplitude $drifting 1000 2e-3 10]
+set flat [meas::amplitude_detrended $drifting 1000 2e-3 10]
+check "a 2 mV tone on a 2.5 mV/ms drift: the detrended amplitude within 0.5%" [expr {abs($flat / 0.002 - 1) < 5e-3}] "($flat)"
+check "...where the plain one is off by more than 5%" [expr {abs($plain / 0.002 - 1) > 0.05}] "($plain)"
 fails_with "a THD window past the waveform fails" {meas::thd $wave 1000 2e-3 100} "*not inside the waveform*"
 
 # Inputs that must fail with a clear message.

@@ -14,6 +14,11 @@ set t0 2.5e-3
 set stop 4.55e-3
 set tran [join [list \
     ".options method=gear klu rshunt=1e12 itl1=500 xtrtol=7" \
+    "* a step limiter for the calibration's 100 us: its corners every 5 ns keep" \
+    "* the simulator's steps short enough for the comparator's latch (as the" \
+    "* calibration decks' 5 ns limit does); it drives only its own resistor." \
+    "vstep step 0 pulse(0 1 0 5n 5n 0 10n 10000)" \
+    "rstep step 0 1meg" \
     ".control" \
     "tran 100n [expr {$stop + 10e-6}] 0 2u" \
     "meas tran t_rel when v(rst_n)=[expr {[bench::setting VDD] / 2}] rise=1" \

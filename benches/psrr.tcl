@@ -9,8 +9,9 @@
 #       that figure is not built yet (signoff/pending, psrr_1k_clocked).
 #   psrr_100k_clk_db   the 100 kHz rejection again from a 30 us transient with
 #       the clock toggling at the gated input and 10 mV of ripple, over two
-#       periods from 10 us (a slow drift of the output fitted out): it shows whether the toggling clock changes the
-#       rejection that the AC analysis gives.
+#       periods from 10 us (a slow drift of the output fitted out): it shows
+#       whether the toggling clock changes the rejection that the AC analysis
+#       gives.
 source [file join [file dirname [file dirname [file normalize [info script]]]] scripts bench.tcl]
 source [file join $bench::root scripts meas.tcl]
 

@@ -194,7 +194,11 @@ proc bench::value {text name} {
 # (the search takes 66); a search that is not done by then (a retry takes 129)
 # is run again for 140. Returns code, cal_cycles, err and the replica's output
 # extremes. xtrtol = 7 keeps ngspice's usual truncation error control, which it
-# otherwise tightens to 1 for the d_cosim bridges.
+# otherwise tightens to 1 for the d_cosim bridges; the 5 ns step limit lets
+# the comparator's latch regenerate (1..2 ns in weak inversion) on the
+# simulator's time grid: with longer steps a decision on a few mV follows
+# numerical error (cells/strongarm.sp). rshunt (1e12 ohm from every node) and
+# itl1 help KLU to the operating point.
 proc bench::calibrate {} {
     variable period
     variable t_release
@@ -203,7 +207,7 @@ proc bench::calibrate {} {
         set end [expr {$stop + $period / 2}]
         set analysis [join [list \
             ".options method=gear klu rshunt=1e12 itl1=500 xtrtol=7" \
-            ".tran 100n $end" \
+            ".tran 100n $end 0 5n" \
             ".meas tran t_rel when v(rst_n)={vdd/2} rise=1" \
             ".meas tran t_done when v(cal_done)={vdd/2} rise=1" \
             ".meas tran done_level find v(cal_done) at=$stop" \

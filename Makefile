@@ -6,6 +6,8 @@
 #   make check                     test, then signoff: the test command of the README and CI
 #   make synth                     the rounding script's response against the ideal
 #   make dacstr                    type out cells/dacstr.sp again from its generator
+#   make results RUN="..."         the README's results table from the last whole sign-off run
+#   make plots                     docs/response.png from the last whole sign-off run
 
 BENCH ?= function
 CORNER ?= tt
@@ -13,7 +15,7 @@ CONFIG := signoff/ruftune.toml
 PYTHON ?= python3
 VVP := build/rtl/ruftune_cosim.vvp
 
-.PHONY: all rtl sim test signoff check synth dacstr clean
+.PHONY: all rtl sim test signoff check synth dacstr drift results plots clean
 
 all: rtl
 
@@ -44,5 +46,16 @@ synth:
 dacstr:
 	$(PYTHON) cells/gen_dacstr.py > cells/dacstr.sp
 
+results:
+	$(PYTHON) scripts/results_table.py "$(RUN)"
+
+plots:
+	$(PYTHON) scripts/plot_datasheet.py
+
 clean:
 	rm -rf build
+
+# The second review's case 1: the rcell's resistance at a frozen vc over
+# temperature (calibrated at 85 C, run at -20 C): a recorded run, no row.
+drift:
+	signoff sim $(CONFIG) temp_drift --corner ss_hot

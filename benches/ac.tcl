@@ -21,7 +21,7 @@ bench::figure code $code
 set dir [bench::setting DIR]
 set positions {t1a xdut.xfilt.s1p xdut.xfilt.s1n t1b xdut.xfilt.xt1.v2p xdut.xfilt.xt1.v2n
     t2a xdut.xfilt.s2p xdut.xfilt.s2n t2b xdut.xfilt.xt2.v2p xdut.xfilt.xt2.v2n t3 outp outn}
-set lines [list ".param lf_code=$code" ".control" "op"]
+set lines [list ".param lf_code=$code" ".control" [bench::settle_op] "op"]
 foreach {name p n} $positions {
     lappend lines "let cm_err_${name}_mv = 1000 * ((v($p) + v($n)) / 2 - v(vcm))" "print cm_err_${name}_mv"
 }

@@ -51,6 +51,12 @@ bench::figure ota_gain_db [expr {20 * log10(abs(($v2 - $v1) / ($x2 - $x1)))}]
 
 # vc after power-down at the same code: the frozen logic, replica and comparator off.
 # The comparator powered down holds its output at a rail (R10): its level there.
+# Run in the nominal draw of each corner only, not in the mismatch samples
+# (SIGNOFF_SEED set): no row reads these two figures, which answer design
+# review R6 and R10 for the circuit as drawn at each corner.
+if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
+    exit 0
+}
 set off [join [list ".param lf_code=$code" ".tran 10n 10u" ".meas tran vc_off find v(vc) at=$t2" \
     ".meas tran cmp_off find v(xdut.cq) at=$t2"] \n]
 set text [bench::run [bench::deck frozen frozen {clk low release never} $off tuner]]

@@ -12,29 +12,49 @@ source [file join $bench::root scripts meas.tcl]
 set dir [bench::setting DIR]
 set t0 2.5e-3
 set stop 4.55e-3
-set tran [join [list \
-    ".options method=gear klu rshunt=1e12 itl1=500 xtrtol=7" \
+# The calibration's steps as in bench::calibrate: at most 5 ns through each
+# strobe cycle and 20 ns elsewhere for its first 100 us (a second limiter with
+# corners every 20 ns); if a strobe fell outside its window, the deck is run
+# again with 5 ns steps through the whole calibration.
+lassign [bench::strobe_windows] first limiter
+set fine [join [list \
     "* a step limiter for the calibration's 100 us: its corners every 5 ns keep" \
-    "* the simulator's steps short enough for the comparator's latch (as the" \
-    "* calibration decks' 5 ns limit does); it drives only its own resistor." \
+    "* the simulator's steps short enough for the comparator's latch" \
+    "* (scripts/bench.tcl); it drives only its own resistor." \
     "vstep step 0 pulse(0 1 0 5n 5n 0 10n 10000)" \
-    "rstep step 0 1meg" \
-    ".control" \
-    "tran 100n [expr {$stop + 10e-6}] 0 2u" \
-    "meas tran t_rel when v(rst_n)=[expr {[bench::setting VDD] / 2}] rise=1" \
-    "meas tran idd avg i(vsup) from=75u to=98u" \
-    "meas tran done_level find v(cal_done) at=$stop" \
-    "meas tran c0 find v(code0) at=$stop" "meas tran c1 find v(code1) at=$stop" \
-    "meas tran c2 find v(code2) at=$stop" "meas tran c3 find v(code3) at=$stop" \
-    "meas tran c4 find v(code4) at=$stop" "meas tran c5 find v(code5) at=$stop" \
-    "meas tran c6 find v(code6) at=$stop" \
-    "meas tran t_done when v(cal_done)=[expr {[bench::setting VDD] / 2}] rise=1" \
-    "let vo = v(outp) - v(outn)" \
-    "let vi = v(sig_p) - v(sig_n)" \
-    "wrdata [file join $dir out.txt] vo" \
-    "wrdata [file join $dir in.txt] vi" \
-    ".endc"] \n]
-set text [bench::run [bench::deck function live {sig {sin(0 0.025 1k)} clk 100} $tran] {t_done}]
+    "rstep step 0 1meg"] \n]
+set vdd [bench::setting VDD]
+set strobe_meas {}
+for {set k 1} {$k <= $bench::strobes} {incr k} {
+    lappend strobe_meas "meas tran strobe$k when v(xdut.xtun.cclk)=[expr {$vdd / 2}] rise=$k"
+}
+set coarse [join [list $limiter "vstep2 step2 0 pulse(0 1 0 20n 20n 0 40n 2500)" "rstep2 step2 0 1meg"] \n]
+foreach {kind steps} [list windowed "$coarse\n.options method=gear klu rshunt=1e12 itl1=500 xtrtol=7" \
+        fine "$fine\n.options method=gear klu rshunt=1e12 itl1=500 xtrtol=7"] {
+    set tran [join [concat [list $steps ".control" "tran 100n [expr {$stop + 10e-6}] 0 2u"] \
+        $strobe_meas [list \
+        "meas tran t_rel when v(rst_n)=[expr {$vdd / 2}] rise=1" \
+        "meas tran idd avg i(vsup) from=75u to=98u" \
+        "meas tran done_level find v(cal_done) at=$stop" \
+        "meas tran c0 find v(code0) at=$stop" "meas tran c1 find v(code1) at=$stop" \
+        "meas tran c2 find v(code2) at=$stop" "meas tran c3 find v(code3) at=$stop" \
+        "meas tran c4 find v(code4) at=$stop" "meas tran c5 find v(code5) at=$stop" \
+        "meas tran c6 find v(code6) at=$stop" \
+        "meas tran t_done when v(cal_done)=[expr {$vdd / 2}] rise=1" \
+        "let vo = v(outp) - v(outn)" \
+        "let vi = v(sig_p) - v(sig_n)" \
+        "wrdata [file join $dir out.txt] vo" \
+        "wrdata [file join $dir in.txt] vi" \
+        ".endc"]] \n]
+    set names {t_done}
+    for {set k 1} {$k <= $bench::strobes} {incr k} {
+        lappend names strobe$k
+    }
+    set text [bench::run [bench::deck function live {sig {sin(0 0.025 1k)} clk 100} $tran] $names]
+    if {$kind eq "fine" || [bench::strobes_aligned $text $first $bench::strobes]} {
+        break
+    }
+}
 set vdd [bench::setting VDD]
 if {[bench::value $text done_level] < $vdd / 2} {
     error "function: cal_done never rose"

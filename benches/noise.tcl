@@ -9,6 +9,7 @@ bench::figure code $code
 set noise [join [list \
     ".param lf_code=$code" \
     ".control" \
+    [bench::settle_op] \
     "noise v(outp, outn) vsig dec 50 300 3400 1" \
     "setplot noise2" \
     "print onoise_total" \

@@ -11,20 +11,25 @@
 #       the clock toggling at the gated input and 10 mV of ripple, over two
 #       periods from 10 us (a slow drift of the output fitted out): it shows
 #       whether the toggling clock changes the rejection that the AC analysis
-#       gives.
+#       gives. It is run in the nominal draw of each corner only, not in the
+#       mismatch samples (SIGNOFF_SEED set), and is printed there alone: it is
+#       a check of the clock's path, and no row reads it.
 source [file join [file dirname [file dirname [file normalize [info script]]]] scripts bench.tcl]
 source [file join $bench::root scripts meas.tcl]
 
 set code [dict get [bench::calibrate] code]
 bench::figure code $code
 set dir [bench::setting DIR]
-set ac [join [list ".param lf_code=$code" ".control" "ac dec 10 100 1meg" \
+set ac [join [list ".param lf_code=$code" ".control" [bench::settle_op] "ac dec 10 100 1meg" \
     "let rej = db(1 / (v(outp) - v(outn)))" "meas ac rej_1k find rej at=1k" "meas ac rej_100k find rej at=100k" \
     ".endc"] \n]
 set text [bench::run [bench::deck psrr_ac frozen {clk low release never supply {dc {vdd} ac 1}} $ac]]
 bench::figure psrr_1k_db [bench::value $text rej_1k]
 bench::figure psrr_100k_db [bench::value $text rej_100k]
 
+if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
+    exit 0
+}
 set ripple 0.01
 set tran [join [list ".param lf_code=$code" ".options method=gear klu rshunt=1e12 itl1=500" ".control" \
     "tran 100n 31u 0 200n" "let vo = v(outp) - v(outn)" "wrdata [file join $dir out.txt] vo" ".endc"] \n]

@@ -5,19 +5,26 @@ Run: python3 cells/gen_dacstr.py > cells/dacstr.sp
 
 The string, from vssa up: Rbot, the lower half unit Hl, 128 units (tap k at the
 bottom of unit k), the upper half unit Hu, Rtop, vref. One of the half units is
-always shorted, so the string's resistance, and its 2 uA, never change:
-  search (half = 1): Hl shorted, every tap sits half a step low (mid-step);
-  frozen (half = 0): Hu shorted, tap k = 0.500 V + k x 1.758 mV (at vref 1.2 V),
+always bypassed, so the string's resistance, and its 2 uA, never change:
+  search (half = 1): Hl bypassed, every tap sits half a step low (mid-step);
+  frozen (half = 0): Hu bypassed, tap k = 0.500 V + k x 1.758 mV (at vref 1.2 V),
 so the frozen code is the nearest one.
+Each half unit is two units in parallel, so it stays half of one at every
+corner: a shorter resistor would not, its heads being a corner-dependent part
+of it (a half unit 2.92 um long gave 0.41 LSB at ss_cold). Each half unit has
+two paths, one switch each: the bypass, or the half unit with its own switch
+in series. One of them is on, so the on-resistance is in the string either
+way and cancels: the rise is the half unit alone (a bare shorting switch left
+its 20..60 ohm in, 0.43 LSB at ss_cold). The two switches of a pair share the
+node on the taps' side, so they see the same Vgs.
 Switch tree: 7 levels of NMOS pass devices, code0 (LSB) at the taps, code6 at out.
 """
 
 UNIT = "w=2.85 l=6.45"      # 877.9 ohm at tt: 1.758 mV at 2.0 uA; w 2.85 keeps the head 13% of it
-HALF = "w=2.85 l=2.92"      # 439 + 19 ohm: half a unit plus the on-resistance of its shorting switch
 RBOT = "w=2.85 l=2187.5"    # 249.4 kohm: tap 0 at 0.500 V with Hl (frozen)
 RTOP = "w=2.85 l=2082.2"    # 237.5 kohm: the rest of the 600 kohm to vref
 SW = "w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42"   # tree switch: Vgs >= 0.9 V at 0.5..0.73 V
-SHORT = "w=40 l=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6"    # about 25 ohm across a half unit
+PATH = "w=40 l=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6"     # 20..60 ohm over the corners; cancels in pairs
 
 
 def main():
@@ -29,15 +36,19 @@ def main():
         "* " + __doc__.strip().split("\n\n", 1)[1].replace("\n", "\n* "),
         f".subckt dacstr vref {bits} {bars} half halfb out vssa",
         f"xrbot vssa hl_lo vssa sky130_fd_pr__res_high_po {RBOT}",
-        f"xhl hl_lo tap0 vssa sky130_fd_pr__res_high_po {HALF}",
-        f"xshl hl_lo half tap0 vssa sky130_fd_pr__nfet_01v8 {SHORT}",
+        f"xhla hl_lo hl_m vssa sky130_fd_pr__res_high_po {UNIT}",
+        f"xhlb hl_lo hl_m vssa sky130_fd_pr__res_high_po {UNIT}",
+        f"xshl hl_lo half tap0 vssa sky130_fd_pr__nfet_01v8 {PATH}",
+        f"xphl hl_m halfb tap0 vssa sky130_fd_pr__nfet_01v8 {PATH}",
     ]
     for k in range(128):
         top = f"tap{k + 1}" if k < 127 else "hu_lo"
         out.append(f"xu{k} tap{k} {top} vssa sky130_fd_pr__res_high_po {UNIT}")
     out += [
-        f"xhu hu_lo hu_hi vssa sky130_fd_pr__res_high_po {HALF}",
-        f"xshu hu_lo halfb hu_hi vssa sky130_fd_pr__nfet_01v8 {SHORT}",
+        f"xhua hu_m hu_hi vssa sky130_fd_pr__res_high_po {UNIT}",
+        f"xhub hu_m hu_hi vssa sky130_fd_pr__res_high_po {UNIT}",
+        f"xphu hu_lo half hu_m vssa sky130_fd_pr__nfet_01v8 {PATH}",
+        f"xshu hu_lo halfb hu_hi vssa sky130_fd_pr__nfet_01v8 {PATH}",
         f"xrtop hu_hi vref vssa sky130_fd_pr__res_high_po {RTOP}",
     ]
     nodes = [f"tap{k}" for k in range(128)]

@@ -182,6 +182,19 @@ proc bench::run {path {may_fail {}} {minutes 30}} {
     return $text
 }
 
+# The operating point of the whole IP for a small-signal analysis (ac, noise,
+# psrr), a .control line. Newton's method, gmin stepping and source stepping all fail
+# on it, and ngspice then takes the end of a pseudo-transient as the operating
+# point; its default runs 10 us, but the integrators' input common mode
+# settles through their resistors (4.2 Mohm into 20 pF, 84 us) and T2 rings
+# with a 0.68 ms time constant. At 10 us the state was not settled, and the
+# small-signal response at ff_cold came out 0.66 dB low with a wrong shape
+# (docs/failures.md). 5 ms in steps of at most 5 us leaves the response within
+# 0.005 dB of a 15 ms run at ff_cold.
+proc bench::settle_op {} {
+    return "optran 0 0 0 5u 5m 0"
+}
+
 proc bench::value {text name} {
     if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $text -> v] || ![string is double -strict $v]} {
         error "bench: the deck printed no number for $name"
@@ -190,24 +203,107 @@ proc bench::value {text name} {
 }
 
 # The calibration: reset, then the logic's search through d_cosim, on the tuner
-# alone at this corner and sample. The deck runs 72 cycles past the release
-# (the search takes 66); a search that is not done by then (a retry takes 129)
-# is run again for 140. Returns code, cal_cycles, err and the replica's output
-# extremes. xtrtol = 7 keeps ngspice's usual truncation error control, which it
-# otherwise tightens to 1 for the d_cosim bridges; the 5 ns step limit lets
-# the comparator's latch regenerate (1..2 ns in weak inversion) on the
-# simulator's time grid: with longer steps a decision on a few mV follows
-# numerical error (cells/strongarm.sp). rshunt (1e12 ohm from every node) and
-# itl1 help KLU to the operating point.
+# alone at this corner and sample. Returns code, cal_cycles, err and the
+# replica's output extremes. xtrtol = 7 keeps ngspice's usual truncation error
+# control, which it otherwise tightens to 1 for the d_cosim bridges; rshunt
+# (1e12 ohm from every node) and itl1 help KLU to the operating point.
+#
+# Steps: the comparator decides 100..200 ns into its strobe, in a slow
+# evaluation that ends in a regeneration of 1..2 ns in weak inversion; with
+# long steps a decision on a few mV follows numerical error
+# (cells/strongarm.sp). Steps of at most 5 ns everywhere gave the same code as
+# 1 ns steps in a mismatch run at tt; the first deck holds 5 ns only through
+# the strobe cycles and 20 ns elsewhere (bench::strobe_windows), which gave
+# the same codes for less (docs/failures.md). It runs 72 cycles past the
+# release (the search takes 66); a search that is not done by then (a retry
+# takes 129) runs again for 140 cycles with windows for the retry's strobes
+# too. A deck whose strobes did not all fall in their windows is run again
+# for 140 cycles with 5 ns steps throughout.
+namespace eval bench {
+    variable strobes 7
+    variable strobe_edge 11
+    variable search_period 9
+}
+
+# The step limiter of the windowed decks: corners every 5 ns from 50 ns before
+# each strobe cycle to 50 ns after it, for COUNT strobes (default: the
+# search's seven; a retry's seven follow in the next slots). The logic
+# raises the comparator's strobe on the 11th rising clock edge after the
+# release and on every 9th after that (rtl/ruftune_ctrl.sv: two cycles of
+# reset synchroniser, then precharge 2, ramp 6 and strobe 1 for each bit). It
+# drives only its own resistor. Returns the first strobe's time and the lines.
+proc bench::strobe_windows {{count 0}} {
+    variable period
+    variable t_release
+    variable strobe_edge
+    variable search_period
+    variable strobes
+    if {$count == 0} {
+        set count $strobes
+    }
+    set half [expr {$period / 2}]
+    set first [expr {ceil(($t_release - $half) / $period) * $period + $half + ($strobe_edge - 1) * $period}]
+    set span [expr {round(($period + 100e-9) / 5e-9)}]
+    set pts {0 0}
+    for {set s 0} {$s < $count} {incr s} {
+        set t0 [expr {($first - 50e-9 + $s * $search_period * $period) * 1e9}]
+        for {set k 0} {$k <= $span} {incr k} {
+            lappend pts [format %.3fn [expr {$t0 + 5 * $k}]] [expr {$k % 2}]
+        }
+    }
+    set body {}
+    foreach {t v} $pts {
+        lappend body "+ $t $v"
+    }
+    return [list $first [join [concat [list "vstep step 0 pwl("] $body [list "+ )" "rstep step 0 1meg"]] \n]]
+}
+
+# Whether a windowed deck's strobes (printed as strobe1 .. strobeCOUNT) all rose
+# within 20 ns of their windows' schedule, and a pass's seven at least did.
+proc bench::strobes_aligned {text first count} {
+    variable strobes
+    variable search_period
+    variable period
+    set seen 0
+    for {set k 1} {$k <= $count} {incr k} {
+        if {[catch {bench::value $text strobe$k} at]} {
+            continue
+        }
+        incr seen
+        if {abs($at - ($first + ($k - 1) * $search_period * $period)) > 20e-9} {
+            return 0
+        }
+    }
+    return [expr {$seen >= $strobes}]
+}
+
 proc bench::calibrate {} {
     variable period
     variable t_release
-    foreach cycles {72 140} {
+    variable strobes
+    set vdd [bench::setting VDD]
+    set misaligned 0
+    foreach {cycles kind} {72 windowed 140 windowed 140 fine} {
+        if {$misaligned && $kind eq "windowed"} {
+            continue
+        }
         set stop [expr {$t_release + $cycles * $period}]
         set end [expr {$stop + $period / 2}]
-        set analysis [join [list \
-            ".options method=gear klu rshunt=1e12 itl1=500 xtrtol=7" \
-            ".tran 100n $end 0 5n" \
+        set count [expr {$cycles > 72 ? 2 * $strobes : $strobes}]
+        lassign [bench::strobe_windows $count] first limiter
+        if {$kind eq "windowed"} {
+            set steps [list $limiter ".tran 100n $end 0 20n"]
+        } else {
+            set steps [list ".tran 100n $end 0 5n"]
+        }
+        set strobe_meas {}
+        set strobe_names {}
+        for {set k 1} {$k <= $count} {incr k} {
+            lappend strobe_meas ".meas tran strobe$k when v(xdut.cclk)={vdd/2} rise=$k"
+            lappend strobe_names strobe$k
+        }
+        set analysis [join [concat [list ".options method=gear klu rshunt=1e12 itl1=500 xtrtol=7"] $steps \
+            $strobe_meas [list \
             ".meas tran t_rel when v(rst_n)={vdd/2} rise=1" \
             ".meas tran t_done when v(cal_done)={vdd/2} rise=1" \
             ".meas tran done_level find v(cal_done) at=$stop" \
@@ -219,12 +315,18 @@ proc bench::calibrate {} {
             ".meas tran yp_max max v(xdut.yp) from=$t_release to=$stop" \
             ".meas tran yp_min min v(xdut.yp) from=$t_release to=$stop" \
             ".meas tran yn_max max v(xdut.yn) from=$t_release to=$stop" \
-            ".meas tran yn_min min v(xdut.yn) from=$t_release to=$stop"] \n]
-        set text [bench::run [bench::deck cal live {} $analysis tuner] {t_done}]
-        set vdd [bench::setting VDD]
-        if {[bench::value $text done_level] > $vdd / 2} {
+            ".meas tran yn_min min v(xdut.yn) from=$t_release to=$stop"]] \n]
+        set text [bench::run [bench::deck cal live {} $analysis tuner] [concat {t_done} $strobe_names]]
+        if {[bench::value $text done_level] < $vdd / 2} {
+            continue
+        }
+        if {$kind eq "fine"} {
             break
         }
+        if {[bench::strobes_aligned $text $first $count]} {
+            break
+        }
+        set misaligned 1
     }
     if {[bench::value $text done_level] < $vdd / 2} {
         error "bench: cal_done never rose in $cycles cycles: the calibration did not end"

@@ -3,14 +3,20 @@
 One short note for each design failure met, with its cause and its fix. Each
 names the run that showed it (schematic level unless said).
 
-## DAC half step 0.52 LSB instead of 0.50
+## DAC half step 0.52 LSB instead of 0.50, then 0.41 at ss_cold
 - Seen: the first cut of `dacstr` moved 0.915 mV (0.52 LSB) at freeze in a
-  DC run of the string at tt (a scratch deck like benches/dac.sp).
-- Cause: the half units were sized as half a unit plus the estimated 25 ohm of
-  their shorting switch; the 40 um switch has less than that, and res_high_po's
-  head resistance made the piece longer than its length alone says.
-- Fix: half unit l = 2.92 um (cells/gen_dacstr.py); benches/dac.sp now shows
-  0.495..0.499 LSB at codes 8, 64 and 119 at tt.
+  DC run of the string at tt (a scratch deck like benches/dac.sp). Its retune
+  (half unit l = 2.92 um) gave 0.495..0.499 LSB at tt, but CI's sign-off run
+  of bench `dac` gave 0.406..0.431 LSB at ss_cold and 0.436..0.451 at ss_hot.
+- Cause: each half unit was a shorter resistor plus an allowance for the
+  on-resistance of its shorting switch. res_high_po's heads are a
+  corner-dependent part of a resistor, so a shorter one is not half of a unit
+  at every corner, and the switch's 20..60 ohm move with the corner too.
+- Fix: each half unit is two units in parallel, with a switch in series; a
+  second switch of the same size bypasses it. One of the two is always on, so
+  the on-resistance cancels (cells/gen_dacstr.py). `signoff sim ... dac`:
+  0.4998..0.5001 LSB at tt, 0.4974..0.4984 at ss_cold, 0.4999..0.5002 at
+  ff_cold, 0.4992..0.4993 at ss_hot.
 
 ## The replica's OTA latched low in unity gain
 - Seen: in a transient of the replica alone at tt (its precharge puts the OTA
@@ -60,3 +66,87 @@ names the run that showed it (schematic level unless said).
 - Cause: with both the run and precharge switches open, the integrating
   capacitors float and the OTA has no feedback.
 - Fix: rep_run stays high through the strobe cycle (rtl/ruftune_ctrl.sv).
+
+## The comparator's self-timed reset fired with no decision
+- Seen: the first strobe after enable left q at 0 with +44 mV at the inputs
+  (calibration deck, tt, mismatch seed 4); the search kept the MSB and ended
+  at code 64, tau 15% off.
+- Cause: the reset's "done" latch set itself in one simulator step after a
+  rejected and retried step, and cleared the StrongARM before it decided.
+- Fix: no self-timed reset; two dump devices a side keep the tail from running
+  to vdda after a decision (cells/strongarm.sp).
+
+## Long simulator steps decided small inputs by numerical error
+- Seen: with 100 ns steps allowed, 9 of 24 strobes of a few mV or less decided
+  wrongly in the comparator's own bench at tt; with a 0.5 ns step, none.
+- Cause: the latch regenerates with a 1..2 ns time constant in weak inversion;
+  a 10..30 ns step cannot follow it.
+- Fix: the calibration decks limit the step to 5 ns (scripts/bench.tcl), and
+  the function bench holds a 5 ns step limiter through the calibration.
+
+## KLU failed the whole IP's operating point
+- Seen: 'Transient op failed, timestep too small' for the whole IP with the
+  logic frozen or live, with .options klu (tt); the sparse solver converged.
+- Fix: rshunt = 1e12 ohm and itl1 = 500 with KLU (scripts/bench.tcl).
+
+## A bench's .meas on a node that did not exist broke the operating point
+- Seen: 'singular matrix: check node xdut.xrep.oi_n' in the cal bench's ramp
+  deck after the replica lost its chopper (and that node).
+- Cause: ngspice made the named node, which floated.
+- Fix: the measure names the OTA's inputs as they now are (benches/cal.tcl).
+
+## The OTA's common-mode loop oscillated at power-up at ss_cold
+- Seen (OTA bench, ss_cold): a step of the outputs carried the inputs' common
+  mode to 0.7 V, starved the tail, and the loop ran on the pull-downs alone at
+  5 MHz.
+- Fix: a wider input range, degenerated pull-downs and a starved-stage
+  detector (cells/ota.sp).
+
+## The bias reference passed a start-up test it should have failed
+- Seen: the ramp and step starts passed with the start-up device removed
+  (startup bench, all corners).
+- Cause: the simulator's leakage started the core.
+- Fix: the startup bench holds a third copy forced into the dead state, which
+  does fail without the start-up device.
+
+## The Vc buffer rang at light load
+- Seen: at 5 pF, plain Miller compensation with a nulling resistor sized for
+  60 pF left a slow doublet (1.2 us tails); moving the compensation into the
+  cascode node then oscillated at 25 MHz while the first crossing read 92 deg.
+- Fix: compensation into the cascode node with 3.9 uA in the cascode, and the
+  bench counts every region where |T| >= 1 (benches/vcbuf_loop.sp).
+
+## The small-signal benches read an unsettled operating point (ff_cold)
+- Seen: CI's sign-off run of bench `ac` at ff_cold found no -0.5 dB crossing:
+  the response was -0.66 dB at 100 Hz and -1.13 dB at 1 kHz. The same deck
+  run with ngspice's default compatibility mode gave 0.00 dB, and the two
+  differed by 55 mV at the input common mode of T1's second integrator.
+- Cause: Newton's method, gmin stepping and source stepping all fail on the
+  whole IP, and ngspice then takes the end of a 10 us pseudo-transient
+  (optran) as the operating point. The integrators' input common mode
+  settles through their resistors (4.2 Mohm into 20 pF, 84 us) and T2 rings
+  with a 0.68 ms time constant, so at 10 us the state was still moving and
+  the small-signal response was taken around it.
+- Fix: the ac, noise and psrr decks run the pseudo-transient for 5 ms in
+  steps of at most 5 us (bench::settle_op in scripts/bench.tcl). At ff_cold
+  the passband then agrees within 0.005 dB with a 15 ms run and with a run
+  in 2 us steps (scratch copies of the ac bench's own deck, in the sign-off
+  tool's compatibility mode).
+
+## Short step windows decided some strobes differently
+- Seen: to cut the calibration's cost, a deck held 5 ns steps only for 60 ns
+  after each rising clock edge and allowed 100 ns elsewhere; in a mismatch
+  run at tt (10 samples) the codes moved (tau_err 0.48..1.47% became
+  -0.60..2.00%). With 20 ns elsewhere, 5 of 10 samples froze a code one away
+  from that of a 1 ns reference run (scratch copies of the cal bench's
+  decks).
+- Cause: the comparator decides 100..200 ns after its strobe rises (a slow
+  evaluation in weak inversion ends in the regeneration), so 60 ns windows
+  missed the regeneration.
+- Fix: the windows cover each whole strobe cycle, 50 ns either side, with
+  20 ns steps elsewhere (bench::strobe_windows in scripts/bench.tcl). Over the
+  same 10 samples they froze the same codes as 5 ns steps throughout (which
+  matched the 1 ns reference in 9 of 10; the tenth, seed 8, froze 44 against
+  45), at 86 s a deck against 104 s alone on a core. The bench checks that
+  every strobe rose where its window was placed, and otherwise runs the deck
+  again with 5 ns steps throughout.

@@ -1,0 +1,104 @@
+# Ruftune datasheet
+
+Self-tuning fifth-order elliptic low-pass MOSFET-C filter, SKY130 (sky130A),
+3,400 Hz passband edge: the anti-alias channel between a MEMS microphone
+preamplifier and an ADC. Fully differential, 0.35 V common mode, 1.62..1.98 V,
+-20..85 C. Its resistors are nfet_01v8_lvt devices in triode whose common gate
+voltage vc is set once, after reset, by a 7-bit binary search of a replica
+integrator against the clock period; the code then freezes and the tuning
+circuits power down, so no clock reaches the signal path.
+
+State: first cut, every block on transistors at schematic level; no block is
+drawn yet. Every figure below names the run that made it and says that it is
+a schematic figure. Not met yet, or not built yet: see `signoff/pending`.
+
+## Ports
+
+| port | dir | level | notes |
+|---|---|---|---|
+| vdda, vssa | supply | 1.62..1.98 V | decoupling on chip (cells/ruftune.sp) |
+| inp, inn | in | common mode vcm +- 1 mV; 400 mVpp differential full scale | from the preamplifier, 1 kohm per side |
+| vcm | out | 0.35 V | the filter's common mode, for the preamplifier's common-mode input (a gate, about 1 pF); no DC load |
+| outp, outn | out | common mode 0.35 V, 400 mVpp differential full scale | into the ADC's 2 pF per side |
+| vref | in | 1.2 V | from a bandgap buffer (1 kohm); about 4 uA into the two strings |
+| clk | in | 1 MHz, rail to rail | the calibration's time base: R C is set to 6 clock periods, so the edge follows the clock's frequency |
+| rst_n | in | active low | **raise it only after vdda is at least 1.62 V and vref has settled** (see below); low again and high starts a new calibration |
+| cal_done | out | rail to rail | high once the code is frozen |
+| cal_err | out | rail to rail | high with cal_done when the search railed (code 0 or 127) or the comparator never changed, after one retry; the code stays frozen |
+| code[6:0] | out | rail to rail | the frozen code (64 from reset) |
+
+Rules of use:
+- rst_n may rise only after vdda has reached at least 1.62 V and vref has
+  settled. The calibration runs once after rst_n rises, and its code holds
+  until the next reset; a search at a lower supply may rail the code
+  (second review of the plan, case 4). The internal `bias_ok` (bias current
+  present and vdda above 1.46..1.50 V rising, 26 mV of hysteresis; bench
+  `startup`) holds the search while the bias is not up: it is a check on the
+  bias, not a permission to calibrate below 1.62 V.
+- The frozen code does not follow temperature: a part calibrated hot and run
+  cold moves its edge well outside +-6% (recorded run `make drift`, schematic,
+  ss_hot: the rcell's resistance -31.8% from 85 C to -20 C). Until a
+  temperature-tracking vc is built (`signoff/pending`, temp_drift), reset and
+  recalibrate after a temperature change of more than a few kelvin.
+- The input common mode must follow vcm within +-1 mV: the rcells'
+  conductance follows the common mode of their ends (design review R1; rows
+  edge_cm_hi and edge_cm_lo at ff_cold).
+
+## Operation
+
+After rst_n rises (two-flop synchroniser) and bias_ok is high, the logic
+searches 7 bits, MSB first. For each bit it sets the trial code with the DAC
+half a step low (mid-step), precharges the replica integrator for 2 clock
+periods (auto-zeroed: its OTA in unity gain, from the same taps that feed the
+ramp), lets it ramp for 6 periods and strobes the StrongARM comparator for
+one. The frozen code is the nearest one: at freeze the DAC rises by half a
+step. Then the replica and comparator power down (the replica parks in
+precharge), cal_done rises, and the logic gates its own clock with the kit's
+ICG. The search takes 66 cycles from rst_n's release to cal_done (65.5 measured,
+bench `cal`, schematic).
+
+The sequence of one bit, in clock cycles after the bit starts: 0..1
+precharge, 2..7 ramp, 8 strobe (the comparator decides 100..200 ns into it at
+tt and holds its decision in an SR latch until the logic samples it on the
+edge that ends the cycle).
+
+## Characteristics
+
+The full table of rows, corners and mismatch samples is the README's results
+table, generated from the whole sign-off run that it names. The response at
+the four corners after calibration (bench `ac`, schematic, from that run):
+
+![response at the four corners](response.png)
+
+Main figures, schematic, from the whole sign-off run of 2026-12-24 that the
+README's table names (tt unless said):
+
+| figure | value | bench |
+|---|---|---|
+| passband edge (highest -0.5 dB crossing) | 3,328 Hz; 3,206..3,387 Hz over the four corners | ac |
+| ripple, DC to the edge | 0.60 dB; 0.60..0.62 dB over the corners | ac |
+| least stopband loss, 4.8 to 100 kHz | 41.2 dB at every corner | ac |
+| gain at 1 kHz, after the whole start-up | -0.46 dB (the ideal response: -0.44 dB) | function |
+| THD, 1 kHz, 400 mVpp differential | -62.1 dB; -74.5 dB at ss_hot; **-43.7 dB at ff_cold (not met: limit -50 dB)** | thd |
+| output noise, 300 to 3,400 Hz (.noise, code frozen) | 92 uVrms; 83..97 uVrms over the corners | noise |
+| supply current after calibration | 254 uA | function |
+| calibration time, rst_n to cal_done | 65.5 clock cycles at every corner | cal |
+| replica time constant against 6 us | +1.4%; -0.1..+2.9% over the corners and 40 mismatch samples | cal |
+| frozen code | 45; 15 (ff_cold) .. 99 (ss_hot); 13..105 over the mismatch samples | cal |
+| supply rejection at 1 kHz (AC, clock still) | over 85 dB in every sample | psrr |
+
+## Blocks
+
+| block | file | what it is |
+|---|---|---|
+| rseg | cells/rseg.sp | one series segment pair of the rcells: two nfet_01v8_lvt W 0.42 L 20 in triode, gates on vc |
+| ota | cells/ota.sp | fully differential two-stage Miller OTA, PMOS lvt input, continuous CMFB to vcm, about 35 uA |
+| t1, t2, t3, filter | cells/t1.sp ... | Tow-Thomas biquads with feed-forward notch, the lossy integrator, the cascade |
+| bias | cells/bias.sp | self-biased reference with start-up and bias_ok, seven 1 uA outputs |
+| dacstr | cells/dacstr.sp (typed by cells/gen_dacstr.py) | 7-bit res_high_po string and switch tree, two switched half units for the mid-step |
+| refstr | cells/refstr.sp | vcm and the replica's taps, its own string |
+| vcbuf | cells/vcbuf.sp | gain-2 buffer from the DAC to vc |
+| replica | cells/replica.sp | the replica integrator: six rcell segment pairs, 1.4286 pF, one filter OTA |
+| strongarm | cells/strongarm.sp | StrongARM latch comparator, PMOS input, SR latch |
+| ruftune | cells/ruftune.sp | the tuner (bias, strings, vcbuf, replica, comparator, kit cells, the logic) and the filter |
+| logic | rtl/ruftune_ctrl.sv | synchroniser, binary search, freeze, power-down, clock gate |

@@ -20,7 +20,7 @@ a schematic figure. Not met yet, or not built yet: see `signoff/pending`.
 | inp, inn | in | common mode vcm +- 1 mV; 400 mVpp differential full scale | from the preamplifier, 1 kohm per side |
 | vcm | out | 0.35 V | the filter's common mode, for the preamplifier's common-mode input (a gate, about 1 pF); no DC load |
 | outp, outn | out | common mode 0.35 V, 400 mVpp differential full scale | into the ADC's 2 pF per side |
-| vref | in | 1.2 V | from a bandgap buffer (1 kohm); about 4 uA into the two strings |
+| vref | in | 1.2 V | from a bandgap buffer (1 kohm); about 10 uA into the two strings (2 uA the DAC's, 8 uA refstr's) |
 | clk | in | 1 MHz, rail to rail | the calibration's time base: R C is set to 6 clock periods, so the edge follows the clock's frequency |
 | rst_n | in | active low | **raise it only after vdda is at least 1.62 V and vref has settled** (see below); low again and high starts a new calibration |
 | cal_done | out | rail to rail | high once the code is frozen |
@@ -58,7 +58,7 @@ ICG. The search takes 66 cycles from rst_n's release to cal_done (65.5 measured,
 bench `cal`, schematic).
 
 The sequence of one bit, in clock cycles after the bit starts: 0..1
-precharge, 2..7 ramp, 8 strobe (the comparator decides 100..200 ns into it at
+precharge, 2..7 ramp, 8 strobe (the comparator decides 100..250 ns into it at
 tt and holds its decision in an SR latch until the logic samples it on the
 edge that ends the cycle).
 

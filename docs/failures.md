@@ -136,11 +136,11 @@ names the run that showed it (schematic level unless said).
 ## Short step windows decided some strobes differently
 - Seen: to cut the calibration's cost, a deck held 5 ns steps only for 60 ns
   after each rising clock edge and allowed 100 ns elsewhere; in a mismatch
-  run at tt (10 samples) the codes moved (tau_err 0.48..1.47% became
-  -0.60..2.00%). With 20 ns elsewhere, 5 of 10 samples froze a code one away
-  from that of a 1 ns reference run (scratch copies of the cal bench's
-  decks).
-- Cause: the comparator decides 100..200 ns after its strobe rises (a slow
+  run at tt (10 samples) the frozen codes spanned 44..52 against 43..51 with
+  5 ns steps throughout. With 20 ns elsewhere, 4 of 10 samples froze a code one away
+  from that of a 1 ns reference run, and 5 of 10 one away from 5 ns steps
+  throughout (scratch copies of the cal bench's decks).
+- Cause: the comparator decides 100..250 ns after its strobe rises (a slow
   evaluation in weak inversion ends in the regeneration), so 60 ns windows
   missed the regeneration.
 - Fix: the windows cover each whole strobe cycle, 50 ns either side, with

@@ -55,7 +55,6 @@ foreach {kind steps} [list windowed "$coarse\n.options method=gear klu rshunt=1e
         break
     }
 }
-set vdd [bench::setting VDD]
 if {[bench::value $text done_level] < $vdd / 2} {
     error "function: cal_done never rose"
 }

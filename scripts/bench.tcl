@@ -208,8 +208,9 @@ proc bench::value {text name} {
 # control, which it otherwise tightens to 1 for the d_cosim bridges; rshunt
 # (1e12 ohm from every node) and itl1 help KLU to the operating point.
 #
-# Steps: the comparator decides 100..250 ns into its strobe, in a slow
-# evaluation that ends in a regeneration of 1..2 ns in weak inversion; with
+# Steps: the comparator decides 100..250 ns into its strobe at tt (up to
+# 0.55 us for 0.2 mV at ss_cold, cells/strongarm.sp), in a slow evaluation
+# that ends in a regeneration of 1..2 ns in weak inversion; with
 # long steps a decision on a few mV follows numerical error
 # (cells/strongarm.sp). Steps of at most 5 ns everywhere gave the same code as
 # 1 ns steps in a mismatch run at tt; the first deck holds 5 ns only through

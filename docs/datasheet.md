@@ -20,7 +20,7 @@ a schematic figure. Not met yet, or not built yet: see `signoff/pending`.
 | inp, inn | in | common mode vcm +- 1 mV; 400 mVpp differential full scale | from the preamplifier, 1 kohm per side |
 | vcm | out | 0.35 V | the filter's common mode, for the preamplifier's common-mode input (a gate, about 1 pF); no DC load |
 | outp, outn | out | common mode 0.35 V, 400 mVpp differential full scale | into the ADC's 2 pF per side |
-| vref | in | 1.2 V | from a bandgap buffer (1 kohm); about 10 uA into the two strings (2 uA the DAC's, 8 uA refstr's) |
+| vref | in | 1.2 V | from a bandgap buffer (1 kohm); about 10 uA into the two strings (2 uA the DAC's, 8 uA refstr's, by their design in cells/dacstr.sp and cells/refstr.sp) |
 | clk | in | 1 MHz, rail to rail | the calibration's time base: R C is set to 6 clock periods, so the edge follows the clock's frequency |
 | rst_n | in | active low | **raise it only after vdda is at least 1.62 V and vref has settled** (see below); low again and high starts a new calibration |
 | cal_done | out | rail to rail | high once the code is frozen |
@@ -32,9 +32,11 @@ Rules of use:
   settled. The calibration runs once after rst_n rises, and its code holds
   until the next reset; a search at a lower supply may rail the code
   (second review of the plan, case 4). The internal `bias_ok` (bias current
-  present and vdda above 1.46..1.50 V rising, 26 mV of hysteresis; bench
-  `startup`) holds the search while the bias is not up: it is a check on the
-  bias, not a permission to calibrate below 1.62 V.
+  present and vdda above its threshold) holds the search while the bias is
+  not up: it is a check on the bias, not a permission to calibrate below
+  1.62 V. bias_ok rose at
+  1.462 (ss_hot) .. 1.501 V (ff_cold) and fell 26..27 mV lower (bench
+  `startup`, schematic, the whole sign-off run of 2026-12-24).
 - The frozen code does not follow temperature: a part calibrated hot and run
   cold moves its edge well outside +-6% (recorded run `make drift`, schematic,
   ss_hot: the rcell's resistance -31.8% from 85 C to -20 C). Until a
@@ -54,19 +56,22 @@ ramp), lets it ramp for 6 periods and strobes the StrongARM comparator for
 one. The frozen code is the nearest one: at freeze the DAC rises by half a
 step. Then the replica and comparator power down (the replica parks in
 precharge), cal_done rises, and the logic gates its own clock with the kit's
-ICG. The search takes 66 cycles from rst_n's release to cal_done (65.5 measured,
-bench `cal`, schematic).
+ICG. The search takes 66 cycles from rst_n's release to cal_done (65.5
+measured at every corner, bench `cal`, schematic, the whole sign-off run of
+2026-12-24).
 
 The sequence of one bit, in clock cycles after the bit starts: 0..1
 precharge, 2..7 ramp, 8 strobe (the comparator decides 100..250 ns into it at
-tt and holds its decision in an SR latch until the logic samples it on the
+tt, measured in scratch copies of the cal bench's decks, schematic; up to
+0.55 us at ss_cold for 0.2 mV, cells/strongarm.sp; and holds its decision in an SR latch until the logic samples it on the
 edge that ends the cycle).
 
 ## Characteristics
 
 The full table of rows, corners and mismatch samples is the README's results
 table, generated from the whole sign-off run that it names. The response at
-the four corners after calibration (bench `ac`, schematic, from that run):
+the four corners after calibration (bench `ac`, schematic, from that run;
+drawn by scripts/plot_datasheet.py, `make plots`):
 
 ![response at the four corners](response.png)
 
@@ -92,7 +97,7 @@ README's table names (tt unless said):
 | block | file | what it is |
 |---|---|---|
 | rseg | cells/rseg.sp | one series segment pair of the rcells: two nfet_01v8_lvt W 0.42 L 20 in triode, gates on vc |
-| ota | cells/ota.sp | fully differential two-stage Miller OTA, PMOS lvt input, continuous CMFB to vcm, about 35 uA |
+| ota | cells/ota.sp | fully differential two-stage Miller OTA, PMOS lvt input, continuous CMFB to vcm, about 35 uA (at tt, the designer's run in cells/ota.sp) |
 | t1, t2, t3, filter | cells/t1.sp ... | Tow-Thomas biquads with feed-forward notch, the lossy integrator, the cascade |
 | bias | cells/bias.sp | self-biased reference with start-up and bias_ok, seven 1 uA outputs |
 | dacstr | cells/dacstr.sp (typed by cells/gen_dacstr.py) | 7-bit res_high_po string and switch tree, two switched half units for the mid-step |

@@ -140,9 +140,9 @@ names the run that showed it (schematic level unless said).
   5 ns steps throughout. With 20 ns elsewhere, 4 of 10 samples froze a code one away
   from that of a 1 ns reference run, and 5 of 10 one away from 5 ns steps
   throughout (scratch copies of the cal bench's decks).
-- Cause: the comparator decides 100..250 ns after its strobe rises (a slow
-  evaluation in weak inversion ends in the regeneration), so 60 ns windows
-  missed the regeneration.
+- Cause: the comparator decides 100..250 ns after its strobe rises at tt
+  (up to 0.55 us at ss_cold; a slow evaluation in weak inversion ends in the
+  regeneration), so 60 ns windows missed the regeneration.
 - Fix: the windows cover each whole strobe cycle, 50 ns either side, with
   20 ns steps elsewhere (bench::strobe_windows in scripts/bench.tcl). Over the
   same 10 samples they froze the same codes as 5 ns steps throughout (which
@@ -150,3 +150,24 @@ names the run that showed it (schematic level unless said).
   45), at 86 s a deck against 104 s alone on a core. The bench checks that
   every strobe rose where its window was placed, and otherwise runs the deck
   again with 5 ns steps throughout.
+
+## THD at ff_cold: the rcells' third harmonic at the lowest overdrive
+- Seen: bench `thd` at ff_cold gave -43.7 dB against the limit of -50 dB
+  (CI's sign-off run and the whole sign-off run of 2026-12-24, schematic);
+  -62.1 dB at tt, -69.2 at ss_cold, -74.5 at ss_hot. The error is the third
+  harmonic alone (-44 dB; H5 -89 dB), a smooth odd-order nonlinearity.
+- Cause: ff_cold calibrates to the lowest code (15, vc 1.05 V), so the rcells
+  run at the least overdrive. A DC sweep of a six-segment rcell chain into a
+  virtual ground at 400 mVpp gave H3 -51 dB at ff_cold against -62 dB at tt
+  (scratch deck, schematic); the filter's inner nodes add to it.
+- Fix: not made yet; the row stands in signoff/pending (attempt 1 of 3 is
+  this analysis). More overdrive at ff_cold moves the top of the vc range past
+  what vcbuf gives at ss_hot, so the fix goes with the corners issue.
+
+## CI's report of the bench times crashed
+- Seen: .ci/run ended with a Python StopIteration after the sign-off run
+  (CI's run of stop 3).
+- Cause: it walked every entry of the run's spec folder as a bench folder,
+  and that folder also holds table.md and values.csv.
+- Fix: it takes folders only, and times each run from the first file the
+  bench wrote to the last (.ci/run).

@@ -21,14 +21,18 @@ bench::figure code $code
 set dir [bench::setting DIR]
 set positions {t1a xdut.xfilt.s1p xdut.xfilt.s1n t1b xdut.xfilt.xt1.v2p xdut.xfilt.xt1.v2n
     t2a xdut.xfilt.s2p xdut.xfilt.s2n t2b xdut.xfilt.xt2.v2p xdut.xfilt.xt2.v2n t3 outp outn}
-set lines [list ".param lf_code=$code" ".control" [bench::settle_op] "op"]
+# One operating point serves both: keepopinfo leaves the one that the AC
+# analysis found as the plot op1, where the common-mode errors are read (a
+# separate op took a second pseudo-transient, half the deck's time).
+set lines [list ".param lf_code=$code" ".options keepopinfo" ".control" [bench::settle_op] \
+    "ac dec 200 100 100k" \
+    "let h = vdb(outp, outn) - vdb(sig_p, sig_n)" \
+    "wrdata [file join $dir response.txt] h" \
+    "setplot op1"]
 foreach {name p n} $positions {
     lappend lines "let cm_err_${name}_mv = 1000 * ((v($p) + v($n)) / 2 - v(vcm))" "print cm_err_${name}_mv"
 }
-lappend lines "ac dec 200 100 100k" \
-    "let h = vdb(outp, outn) - vdb(sig_p, sig_n)" \
-    "wrdata [file join $dir response.txt] h" \
-    ".endc"
+lappend lines ".endc"
 set text [bench::run [bench::deck ac frozen [list clk low release never sig {dc 0 ac 0.5} cm $cm] [join $lines \n]]]
 foreach {name p n} $positions {
     bench::figure cm_err_${name}_mv [bench::value $text cm_err_${name}_mv]

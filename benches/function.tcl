@@ -12,10 +12,13 @@ source [file join $bench::root scripts meas.tcl]
 set dir [bench::setting DIR]
 set t0 2.5e-3
 set stop 4.55e-3
-# The calibration's steps as in bench::calibrate: at most 5 ns through each
-# strobe cycle and 20 ns elsewhere for its first 100 us (a second limiter with
-# corners every 20 ns); if a strobe fell outside its window, the deck is run
-# again with 5 ns steps through the whole calibration.
+# The calibration's steps as in bench::calibrate: under 5 ns through each
+# strobe cycle and at most about 20 ns elsewhere for its first 100 us (a
+# second limiter with corners every 40 ns: ngspice steps from one corner to
+# the next in about four steps, the longest about half the distance; corners
+# every 20 ns, as first written, took twice the steps); if a strobe fell
+# outside its window, the deck is run again with 5 ns steps through the whole
+# calibration.
 lassign [bench::strobe_windows] first limiter
 set fine [join [list \
     "* a step limiter for the calibration's 100 us: its corners every 5 ns keep" \
@@ -28,9 +31,9 @@ set strobe_meas {}
 for {set k 1} {$k <= $bench::strobes} {incr k} {
     lappend strobe_meas "meas tran strobe$k when v(xdut.xtun.cclk)=[expr {$vdd / 2}] rise=$k"
 }
-set coarse [join [list $limiter "vstep2 step2 0 pulse(0 1 0 20n 20n 0 40n 2500)" "rstep2 step2 0 1meg"] \n]
-foreach {kind steps} [list windowed "$coarse\n.options method=gear klu rshunt=1e12 itl1=500 xtrtol=7" \
-        fine "$fine\n.options method=gear klu rshunt=1e12 itl1=500 xtrtol=7"] {
+set coarse [join [list $limiter "vstep2 step2 0 pulse(0 1 0 40n 40n 0 80n 1250)" "rstep2 step2 0 1meg"] \n]
+foreach {kind steps} [list windowed "$coarse\n.options method=gear klu rshunt=1e12 itl1=500 xtrtol=7 [bench::op_path]" \
+        fine "$fine\n.options method=gear klu rshunt=1e12 itl1=500 xtrtol=7 [bench::op_path]"] {
     set tran [join [concat [list $steps ".control" "tran 100n [expr {$stop + 10e-6}] 0 2u"] \
         $strobe_meas [list \
         "meas tran t_rel when v(rst_n)=[expr {$vdd / 2}] rise=1" \

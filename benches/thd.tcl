@@ -10,7 +10,7 @@ bench::figure code $code
 set dir [bench::setting DIR]
 set tran [join [list \
     ".param lf_code=$code" \
-    ".options reltol=1e-5 abstol=1e-13 vntol=1e-8 method=gear" \
+    ".options reltol=1e-5 abstol=1e-13 vntol=1e-8 method=gear [bench::op_path]" \
     ".control" \
     "tran 2u 9.2m 0 2u" \
     "let vo = v(outp) - v(outn)" \

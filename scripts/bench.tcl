@@ -195,6 +195,18 @@ proc bench::settle_op {} {
     return "optran 0 0 0 5u 5m 0"
 }
 
+# The transient decks' way to their operating point. Newton's method, gmin
+# stepping and source stepping all fail on the tuner and on the whole IP, and
+# ngspice then runs its pseudo-transient (10 us by default) from where source
+# stepping gave up. Newton's first try and gmin stepping change nothing there,
+# so these decks skip them (noopiter, gminsteps=0) and keep source stepping:
+# a cal deck at tt gave the same code and replica extremes to the last digit
+# printed, in 16% less time (docs/failures.md). Skipping source stepping too
+# started the pseudo-transient elsewhere and froze another code in one sample.
+proc bench::op_path {} {
+    return "noopiter gminsteps=0"
+}
+
 proc bench::value {text name} {
     if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $text -> v] || ![string is double -strict $v]} {
         error "bench: the deck printed no number for $name"
@@ -213,10 +225,12 @@ proc bench::value {text name} {
 # that ends in a regeneration of 1..2 ns in weak inversion; with
 # long steps a decision on a few mV follows numerical error
 # (cells/strongarm.sp). Steps of at most 5 ns everywhere gave the same code as
-# 1 ns steps in a mismatch run at tt; the first deck holds 5 ns only through
-# the strobe cycles and 20 ns elsewhere (bench::strobe_windows), which gave
-# the same codes for less (docs/failures.md). It runs 72 cycles past the
-# release (the search takes 66); a search that is not done by then (a retry
+# 1 ns steps in a mismatch run at tt; the first deck holds steps under 5 ns
+# only through the strobe cycles and 20 ns elsewhere (bench::strobe_windows),
+# which gave the same codes for less (docs/failures.md). It runs 68 cycles past the
+# release (cal_done rises 65.5 cycles after it, at every corner and sample of
+# the whole sign-off run of 2026-12-24, for the logic is synchronous and
+# bias_ok is up before the release); a search that is not done by then (a retry
 # takes 129) runs again for 140 cycles with windows for the retry's strobes
 # too. A deck whose strobes did not all fall in their windows is run again
 # for 140 cycles with 5 ns steps throughout.
@@ -226,13 +240,18 @@ namespace eval bench {
     variable search_period 9
 }
 
-# The step limiter of the windowed decks: corners every 5 ns from 50 ns before
+# The step limiter of the windowed decks: corners every 9 ns from 50 ns before
 # each strobe cycle to 50 ns after it, for COUNT strobes (default: the
 # search's seven; a retry's seven follow in the next slots). The logic
 # raises the comparator's strobe on the 11th rising clock edge after the
 # release and on every 9th after that (rtl/ruftune_ctrl.sv: two cycles of
 # reset synchroniser, then precharge 2, ramp 6 and strobe 1 for each bit). It
 # drives only its own resistor. Returns the first strobe's time and the lines.
+# Each corner is a breakpoint, after which ngspice takes a tenth of its last
+# step and then doubles it: about four steps from one corner to the next,
+# whatever their distance. Corners every 9 ns gave steps of 0.4 to 4.8 ns
+# (10 ns gave up to 5.2 ns) in a scratch deck of one RC; corners every 5 ns,
+# as first written, took twice the steps for the same limit (docs/failures.md).
 proc bench::strobe_windows {{count 0}} {
     variable period
     variable t_release
@@ -244,12 +263,13 @@ proc bench::strobe_windows {{count 0}} {
     }
     set half [expr {$period / 2}]
     set first [expr {ceil(($t_release - $half) / $period) * $period + $half + ($strobe_edge - 1) * $period}]
-    set span [expr {round(($period + 100e-9) / 5e-9)}]
+    set corner 9e-9
+    set span [expr {round(($period + 100e-9) / $corner)}]
     set pts {0 0}
     for {set s 0} {$s < $count} {incr s} {
         set t0 [expr {($first - 50e-9 + $s * $search_period * $period) * 1e9}]
         for {set k 0} {$k <= $span} {incr k} {
-            lappend pts [format %.3fn [expr {$t0 + 5 * $k}]] [expr {$k % 2}]
+            lappend pts [format %.3fn [expr {$t0 + $corner * 1e9 * $k}]] [expr {$k % 2}]
         }
     }
     set body {}
@@ -284,13 +304,13 @@ proc bench::calibrate {} {
     variable strobes
     set vdd [bench::setting VDD]
     set misaligned 0
-    foreach {cycles kind} {72 windowed 140 windowed 140 fine} {
+    foreach {cycles kind} {68 windowed 140 windowed 140 fine} {
         if {$misaligned && $kind eq "windowed"} {
             continue
         }
         set stop [expr {$t_release + $cycles * $period}]
         set end [expr {$stop + $period / 2}]
-        set count [expr {$cycles > 72 ? 2 * $strobes : $strobes}]
+        set count [expr {$cycles > 68 ? 2 * $strobes : $strobes}]
         lassign [bench::strobe_windows $count] first limiter
         if {$kind eq "windowed"} {
             set steps [list $limiter ".tran 100n $end 0 20n"]
@@ -303,7 +323,7 @@ proc bench::calibrate {} {
             lappend strobe_meas ".meas tran strobe$k when v(xdut.cclk)={vdd/2} rise=$k"
             lappend strobe_names strobe$k
         }
-        set analysis [join [concat [list ".options method=gear klu rshunt=1e12 itl1=500 xtrtol=7"] $steps \
+        set analysis [join [concat [list ".options method=gear klu rshunt=1e12 itl1=500 xtrtol=7 [bench::op_path]"] $steps \
             $strobe_meas [list \
             ".meas tran t_rel when v(rst_n)={vdd/2} rise=1" \
             ".meas tran t_done when v(cal_done)={vdd/2} rise=1" \

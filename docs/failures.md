@@ -171,3 +171,36 @@ names the run that showed it (schematic level unless said).
   and that folder also holds table.md and values.csv.
 - Fix: it takes folders only, and times each run from the first file the
   bench wrote to the last (.ci/run).
+
+## CI over its 30 minutes
+- Seen: .ci/run on a clean clone of a5e3a2a took 2,508 s (sign-off spec
+  check 2,029 s, faults 370 s) against the 30 minutes the whole-circuit issue
+  aims at.
+- Cause: most of the time is the calibration deck, one in each bench run
+  that calibrates (76 in a whole run). Four things cost time there and in the
+  other transient and small-signal decks without changing a figure:
+  Newton's first try and gmin stepping, which fail on the tuner and on the
+  whole IP before source stepping and the pseudo-transient take over; the
+  strobe windows' step limiter with corners every 5 ns (ngspice takes about
+  four steps from one corner to the next whatever the distance, so its
+  steps were near 1 ns); a second 5 ms pseudo-transient in the ac deck for
+  the common-mode errors; and gmin stepping before each of ota_loop's 21
+  operating points, which source stepping then finds.
+- Fix: the transient decks skip Newton's first try and gmin stepping
+  (bench::op_path), the strobe windows' corners are 9 ns apart (steps under
+  4.8 ns), the first calibration deck runs 68 cycles instead of 72, the ac
+  deck reads the common-mode errors at the AC analysis's own operating point,
+  and ota_loop goes to source stepping at once. Runs of `signoff sim` of
+  2026-12-24, six to eight at once, schematic, old against new: cal at tt and
+  at ss_cold (11 draws each) froze the same codes with the same tau_err_pct
+  and ota_gain_db to the digits printed, its deck 100 s against 81 s at tt;
+  thd at tt -62.124 dB in both, 271 s against 240 s; psrr at tt (nominal) the
+  same three figures, 253 s against 208 s; function at tt -0.45687 dB in both,
+  331 s against 255 s; ac at ff_cold the same edge, ripple, stopband and
+  common-mode errors, 288 s against 188 s; ota_loop at tt the same phase
+  margins within 0.01 degree, 223 s against 62 s.
+- Not taken: skipping source stepping too (srcsteps=0) started the
+  pseudo-transient elsewhere, and in sample 4 at tt the deck froze code 44
+  against 45 (1 ns steps from either start froze 45); 50 ns steps outside the
+  windows froze the same 22 codes but moved the replica's extremes by up to
+  0.9 mV at ss_cold (scratch copies of the cal bench's decks).

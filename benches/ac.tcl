@@ -5,41 +5,62 @@
 # code, and each OTA position's output common mode against vcm (cm_err_*_mv,
 # design review R1). The input is the differential source behind the
 # preamplifier's 1 kohm per side, its common mode following vcm.
-# Argument: cm=VOLTS puts the input common mode that far from vcm (R1's
-# vcm +- 1 mV cases).
+# Argument: cm_at=CORNER,... also runs R1's cases at those corners, in the
+# same run (one calibration, one draw): the input common mode at vcm + 1 mV
+# and vcm - 1 mV, figures edge_cm_hi_hz, ripple_cm_hi_db, edge_cm_lo_hz and
+# ripple_cm_lo_db.
 source [file join [file dirname [file dirname [file normalize [info script]]]] scripts bench.tcl]
 source [file join $bench::root scripts meas.tcl]
 
-set cm 0
+set cm_at {}
 foreach arg $argv {
-    if {![regexp {^cm=([-+0-9.eE]+)$} $arg -> cm] || ![string is double -strict $cm]} {
-        error "ac: unknown argument '$arg' (cm=VOLTS)"
+    if {![regexp {^cm_at=([a-z_0-9,]+)$} $arg -> corners]} {
+        error "ac: unknown argument '$arg' (cm_at=CORNER,...)"
     }
+    set cm_at [split $corners ,]
 }
 set code [dict get [bench::calibrate] code]
 bench::figure code $code
 set dir [bench::setting DIR]
 set positions {t1a xdut.xfilt.s1p xdut.xfilt.s1n t1b xdut.xfilt.xt1.v2p xdut.xfilt.xt1.v2n
     t2a xdut.xfilt.s2p xdut.xfilt.s2n t2b xdut.xfilt.xt2.v2p xdut.xfilt.xt2.v2n t3 outp outn}
-# One operating point serves both: keepopinfo leaves the one that the AC
-# analysis found as the plot op1, where the common-mode errors are read (a
-# separate op took a second pseudo-transient, half the deck's time).
-set lines [list ".param lf_code=$code" ".options keepopinfo" ".control" [bench::settle_op] \
-    "ac dec 200 100 100k" \
-    "let h = vdb(outp, outn) - vdb(sig_p, sig_n)" \
-    "wrdata [file join $dir response.txt] h" \
-    "setplot op1"]
-foreach {name p n} $positions {
-    lappend lines "let cm_err_${name}_mv = 1000 * ((v($p) + v($n)) / 2 - v(vcm))" "print cm_err_${name}_mv"
+
+# The response at the frozen code with the input common mode CM from vcm, in
+# deck NAME, written to FILE. One operating point serves both the response
+# and the common-mode errors: keepopinfo leaves the one that the AC analysis
+# found as the plot op1, where they are read (a separate op took a second
+# pseudo-transient, half the deck's time). Returns the deck's log and the
+# response.
+proc response {name cm file} {
+    global code dir positions
+    set lines [list ".param lf_code=$code" ".options keepopinfo" ".control" [bench::settle_op] \
+        "ac dec 200 100 100k" \
+        "let h = vdb(outp, outn) - vdb(sig_p, sig_n)" \
+        "wrdata [file join $dir $file] h" \
+        "setplot op1"]
+    foreach {pos p n} $positions {
+        lappend lines "let cm_err_${pos}_mv = 1000 * ((v($p) + v($n)) / 2 - v(vcm))" "print cm_err_${pos}_mv"
+    }
+    lappend lines ".endc"
+    set text [bench::run [bench::deck $name frozen [list clk low release never sig {dc 0 ac 0.5} cm $cm] [join $lines \n]]]
+    return [list $text [meas::read_table [file join $dir $file] 2]]
 }
-lappend lines ".endc"
-set text [bench::run [bench::deck ac frozen [list clk low release never sig {dc 0 ac 0.5} cm $cm] [join $lines \n]]]
-foreach {name p n} $positions {
-    bench::figure cm_err_${name}_mv [bench::value $text cm_err_${name}_mv]
+
+lassign [response ac 0 response.txt] text resp
+foreach {pos p n} $positions {
+    bench::figure cm_err_${pos}_mv [bench::value $text cm_err_${pos}_mv]
 }
-set resp [meas::read_table [file join $dir response.txt] 2]
 set edge [meas::edge $resp]
 bench::figure edge_hz $edge
 bench::figure ripple_db [meas::ripple $resp $edge]
 bench::figure stop_loss_db [meas::stop_loss $resp 4800 100000]
 bench::figure gain_1k_db [meas::gain_at $resp 1000]
+
+if {[bench::setting CORNER] in $cm_at} {
+    foreach {side cm} {hi 0.001 lo -0.001} {
+        lassign [response ac_cm_$side $cm response_cm_$side.txt] text resp
+        set edge [meas::edge $resp]
+        bench::figure edge_cm_${side}_hz $edge
+        bench::figure ripple_cm_${side}_db [meas::ripple $resp $edge]
+    }
+}

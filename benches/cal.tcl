@@ -27,7 +27,7 @@ set t1 5e-6
 set t2 9e-6
 set ramp [join [list \
     ".param lf_code=$code lr_start=4u" \
-    ".options method=gear [bench::op_path]" \
+    ".options method=gear" \
     ".tran 10n 10u" \
     ".meas tran v1 find par('v(xdut.yp) - v(xdut.yn)') at=$t1" \
     ".meas tran v2 find par('v(xdut.yp) - v(xdut.yn)') at=$t2" \
@@ -57,7 +57,7 @@ bench::figure ota_gain_db [expr {20 * log10(abs(($v2 - $v1) / ($x2 - $x1)))}]
 if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
     exit 0
 }
-set off [join [list ".param lf_code=$code" ".options [bench::op_path]" ".tran 10n 10u" ".meas tran vc_off find v(vc) at=$t2" \
+set off [join [list ".param lf_code=$code" ".tran 10n 10u" ".meas tran vc_off find v(vc) at=$t2" \
     ".meas tran cmp_off find v(xdut.cq) at=$t2"] \n]
 set text [bench::run [bench::deck frozen frozen {clk low release never} $off tuner]]
 bench::figure vc_step_mv [expr {([bench::value $text vc_off] - $vc_on) * 1e3}]

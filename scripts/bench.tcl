@@ -168,7 +168,7 @@ proc bench::run {path {may_fail {}} {minutes 30}} {
     foreach line [split $text \n] {
         set allowed 0
         foreach name $may_fail {
-            if {[regexp "(measure\\s+|\\.meas\\w*\\s+\\w+\\s+)$name\\s" $line]} {
+            if {[regexp "(measure\\s+|\\.?meas\\w*\\s+\\w+\\s+)$name\\s" $line]} {
                 set allowed 1
             }
         }
@@ -196,13 +196,16 @@ proc bench::settle_op {} {
 }
 
 # The transient decks' way to their operating point. Newton's method, gmin
-# stepping and source stepping all fail on the tuner and on the whole IP, and
-# ngspice then runs its pseudo-transient (10 us by default) from where source
-# stepping gave up. Newton's first try and gmin stepping change nothing there,
-# so these decks skip them (noopiter, gminsteps=0) and keep source stepping:
-# a cal deck at tt gave the same code and replica extremes to the last digit
-# printed, in 16% less time (docs/failures.md). Skipping source stepping too
-# started the pseudo-transient elsewhere and froze another code in one sample.
+# stepping and source stepping mostly all fail on the tuner and on the whole
+# IP, and ngspice then runs its pseudo-transient (10 us by default). These
+# decks skip Newton's first try and gmin stepping (noopiter, gminsteps=0) and
+# keep source stepping, which starts the pseudo-transient a little elsewhere:
+# the calibration deck froze the same code in all 33 draws at tt, ss_cold and
+# ss_hot (four of which had found their operating point by gmin stepping
+# before) in about a fifth less time, and thd, psrr and function gave the
+# same figures at tt (docs/failures.md). The cal bench's ramp and frozen decks
+# keep ngspice's own sequence: the ramp's tau moved by up to 0.06% at ss_hot.
+# Skipping source stepping too froze another code in one draw.
 proc bench::op_path {} {
     return "noopiter gminsteps=0"
 }
@@ -225,15 +228,16 @@ proc bench::value {text name} {
 # that ends in a regeneration of 1..2 ns in weak inversion; with
 # long steps a decision on a few mV follows numerical error
 # (cells/strongarm.sp). Steps of at most 5 ns everywhere gave the same code as
-# 1 ns steps in a mismatch run at tt; the first deck holds steps under 5 ns
-# only through the strobe cycles and 20 ns elsewhere (bench::strobe_windows),
-# which gave the same codes for less (docs/failures.md). It runs 68 cycles past the
-# release (cal_done rises 65.5 cycles after it, at every corner and sample of
-# the whole sign-off run of 2026-12-24, for the logic is synchronous and
-# bias_ok is up before the release); a search that is not done by then (a retry
-# takes 129) runs again for 140 cycles with windows for the retry's strobes
-# too. A deck whose strobes did not all fall in their windows is run again
-# for 140 cycles with 5 ns steps throughout.
+# 1 ns steps in a mismatch run at tt; the deck holds steps under 5 ns only
+# through the strobe cycles and 20 ns elsewhere (bench::strobe_windows), which
+# gave the same codes for less (docs/failures.md). A deck whose strobes did
+# not all fall in their windows is run again with 5 ns steps throughout.
+#
+# Length: the deck may run 140 cycles past the release, for a search and its
+# retry (the retry ends 129 cycles after the release), with windows for the
+# retry's strobes too, and stops one cycle after cal_done rises (65.5 cycles
+# after the release when the first search ends). A search that is retried
+# thus costs one deck, not a short one and then a long one.
 namespace eval bench {
     variable strobes 7
     variable strobe_edge 11
@@ -303,62 +307,73 @@ proc bench::calibrate {} {
     variable t_release
     variable strobes
     set vdd [bench::setting VDD]
-    set misaligned 0
-    foreach {cycles kind} {68 windowed 140 windowed 140 fine} {
-        if {$misaligned && $kind eq "windowed"} {
-            continue
-        }
-        set stop [expr {$t_release + $cycles * $period}]
-        set end [expr {$stop + $period / 2}]
-        set count [expr {$cycles > 68 ? 2 * $strobes : $strobes}]
-        lassign [bench::strobe_windows $count] first limiter
-        if {$kind eq "windowed"} {
-            set steps [list $limiter ".tran 100n $end 0 20n"]
-        } else {
-            set steps [list ".tran 100n $end 0 5n"]
-        }
-        set strobe_meas {}
-        set strobe_names {}
-        for {set k 1} {$k <= $count} {incr k} {
-            lappend strobe_meas ".meas tran strobe$k when v(xdut.cclk)={vdd/2} rise=$k"
-            lappend strobe_names strobe$k
-        }
-        set analysis [join [concat [list ".options method=gear klu rshunt=1e12 itl1=500 xtrtol=7 [bench::op_path]"] $steps \
-            $strobe_meas [list \
-            ".meas tran t_rel when v(rst_n)={vdd/2} rise=1" \
-            ".meas tran t_done when v(cal_done)={vdd/2} rise=1" \
-            ".meas tran done_level find v(cal_done) at=$stop" \
-            ".meas tran err_level find v(cal_err) at=$stop" \
-            ".meas tran c0 find v(code0) at=$stop" ".meas tran c1 find v(code1) at=$stop" \
-            ".meas tran c2 find v(code2) at=$stop" ".meas tran c3 find v(code3) at=$stop" \
-            ".meas tran c4 find v(code4) at=$stop" ".meas tran c5 find v(code5) at=$stop" \
-            ".meas tran c6 find v(code6) at=$stop" \
-            ".meas tran yp_max max v(xdut.yp) from=$t_release to=$stop" \
-            ".meas tran yp_min min v(xdut.yp) from=$t_release to=$stop" \
-            ".meas tran yn_max max v(xdut.yn) from=$t_release to=$stop" \
-            ".meas tran yn_min min v(xdut.yn) from=$t_release to=$stop"]] \n]
-        set text [bench::run [bench::deck cal live {} $analysis tuner] [concat {t_done} $strobe_names]]
-        if {[bench::value $text done_level] < $vdd / 2} {
-            continue
-        }
-        if {$kind eq "fine"} {
-            break
-        }
-        if {[bench::strobes_aligned $text $first $count]} {
-            break
-        }
-        set misaligned 1
+    set half [expr {$vdd / 2}]
+    set cycles 140
+    set end [expr {$t_release + $cycles * $period}]
+    set count [expr {2 * $strobes}]
+    lassign [bench::strobe_windows $count] first limiter
+    set strobe_names {}
+    for {set k 1} {$k <= $count} {incr k} {
+        lappend strobe_names strobe$k
     }
-    if {[bench::value $text done_level] < $vdd / 2} {
+    foreach kind {windowed fine} {
+        if {$kind eq "windowed"} {
+            set steps [list $limiter]
+            set tran "tran 100n [format %g $end] 0 20n"
+        } else {
+            set steps {}
+            set tran "tran 100n [format %g $end] 0 5n"
+        }
+        # Stop one clock period after cal_done rises, so that the code bits,
+        # which change on the same edge, have settled. The deck keeps only the
+        # nodes it reads: run from .control, ngspice otherwise keeps every
+        # node, and a deck took 15% longer than the same run as .tran.
+        set lines [concat [list ".options method=gear klu rshunt=1e12 itl1=500 xtrtol=7 [bench::op_path]" \
+            ".save v(cal_done) v(cal_err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)\
+ v(xdut.cclk) v(rst_n) v(xdut.yp) v(xdut.yn)"] \
+            $steps [list ".control" "stop when v(cal_done) > $half" $tran \
+            "let n_hit = length(time) - 1" \
+            "let done_hit = v(cal_done)\[n_hit\]" \
+            "if done_hit > $half" \
+            "delete all" \
+            "let t_end = time\[n_hit\] + $period" \
+            "stop when time > \$&t_end" \
+            "resume" \
+            "end" \
+            "let n = length(time) - 1"]]
+        foreach {name node} {done_level cal_done err_level cal_err c0 code0 c1 code1 c2 code2 \
+                c3 code3 c4 code4 c5 code5 c6 code6} {
+            lappend lines "let $name = v($node)\[n\]" "print $name"
+        }
+        for {set k 1} {$k <= $count} {incr k} {
+            lappend lines "meas tran strobe$k when v(xdut.cclk)=$half rise=$k"
+        }
+        lappend lines \
+            "meas tran t_rel when v(rst_n)=$half rise=1" \
+            "meas tran t_done when v(cal_done)=$half rise=1" \
+            "meas tran yp_max max v(xdut.yp) from=$t_release" \
+            "meas tran yp_min min v(xdut.yp) from=$t_release" \
+            "meas tran yn_max max v(xdut.yn) from=$t_release" \
+            "meas tran yn_min min v(xdut.yn) from=$t_release" \
+            ".endc"
+        set text [bench::run [bench::deck cal live {} [join $lines \n] tuner] [concat {t_done} $strobe_names]]
+        if {[bench::value $text done_level] < $half} {
+            continue
+        }
+        if {$kind eq "fine" || [bench::strobes_aligned $text $first $count]} {
+            break
+        }
+    }
+    if {[bench::value $text done_level] < $half} {
         error "bench: cal_done never rose in $cycles cycles: the calibration did not end"
     }
     set code 0
     for {set i 0} {$i < 7} {incr i} {
-        if {[bench::value $text c$i] > $vdd / 2} {
+        if {[bench::value $text c$i] > $half} {
             incr code [expr {1 << $i}]
         }
     }
-    set result [dict create code $code err [expr {[bench::value $text err_level] > $vdd / 2}] \
+    set result [dict create code $code err [expr {[bench::value $text err_level] > $half}] \
         cal_cycles [expr {([bench::value $text t_done] - [bench::value $text t_rel]) / $period}]]
     foreach name {yp_max yp_min yn_max yn_min} {
         dict set result $name [bench::value $text $name]

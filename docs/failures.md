@@ -198,7 +198,18 @@ names the run that showed it (schematic level unless said).
   same three figures, 253 s against 208 s; function at tt -0.45687 dB in both,
   331 s against 255 s; ac at ff_cold the same edge, ripple, stopband and
   common-mode errors, 288 s against 188 s; ota_loop at tt the same phase
-  margins within 0.01 degree, 223 s against 62 s.
+  margins within 0.01 degree, 223 s against 62 s. At ss_hot (11 draws) the
+  codes were the same again, but the cal bench's ramp deck moved tau_err_pct
+  in two draws (0.985 to 1.048% and 0.597 to 0.642%): in one of them the old
+  sequence had found the ramp's operating point by gmin stepping. The ramp and
+  frozen decks went back to ngspice's own sequence.
+- Then the calibration became one deck that may run 140 cycles (a search and
+  its retry) and stops one cycle after cal_done rises, keeping only the nodes
+  it reads: a retried search, as in the planted fault, no longer runs a short
+  deck first. At tt (11 draws) it froze the same codes with the same replica
+  extremes and tau_err_pct as the two decks; the planted fault's runs took
+  218..287 s at the four corners, four at once with four other runs, where the
+  fault check took 370 s and 403 s in the two CI runs before.
 - Not taken: skipping source stepping too (srcsteps=0) started the
   pseudo-transient elsewhere, and in sample 4 at tt the deck froze code 44
   against 45 (1 ns steps from either start froze 45); 50 ns steps outside the

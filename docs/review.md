@@ -11,7 +11,7 @@ results table of the README and in signoff/pending.
 
 | # | finding | test or run | state |
 |---|---|---|---|
-| R1 | rcell conductance follows the common mode of its ends | `ac_cm_hi` and `ac_cm_lo`: the `ac` bench with the input common mode at vcm + 1 mV and vcm - 1 mV, at ff_cold, rows of the project's own configuration; `ac` prints the output common-mode error of each OTA position (`cm_err_*_mv`) | answered: edge 3,201 and 3,211 Hz, ripple 0.59 and 0.67 dB at ff_cold; cm_err -0.07..+0.13 mV in the nominal draws (the whole sign-off run of 2026-12-24, schematic); the edge's margin there is 5 Hz |
+| R1 | rcell conductance follows the common mode of its ends | the `ac` bench at ff_cold runs two more decks after its own, with the input common mode at vcm + 1 mV and vcm - 1 mV (rows edge_cm_hi, edge_cm_lo, ripple_cm_hi and ripple_cm_lo of the project's own configuration); `ac` prints the output common-mode error of each OTA position (`cm_err_*_mv`) | answered: edge 3,201 and 3,211 Hz, ripple 0.59 and 0.67 dB at ff_cold; cm_err -0.07..+0.13 mV in the nominal draws (the whole sign-off run of 2026-12-24, schematic); the edge's margin there is 5 Hz |
 | R2 | tau budget left out the replica OTA's offset; a slope-based figure hides it | `cal` prints tau_err_pct as the replica's own R C at the frozen code (the voltage across its rcells over its output slope, in a ramp at that code, one mismatch draw with the calibration); tests/test_draws.tcl shows that the calibration deck and a measurement deck of one seed draw alike | answered, but for the test that plants a known offset in a copy and sees it in the figure: open, not written yet |
 | R3 | a 0.4 V threshold needs twice the OTA's swing | `cal` at every corner prints the replica's output extremes during the search (`replica_yp_max` ...) and the replica OTA's gain in the ramp (`ota_gain_db`) | answered: thresholds are 0.3 V; gain in the ramp 65.5 dB (ss_cold) .. 75.1 dB (ff_cold); at ff_cold the first trials (codes far above the answer) swing 0.16..0.53 V a side, past the 0.20..0.50 V window, while the comparator's input there is far from zero; the frozen code still gives tau +1.3% (the whole sign-off run of 2026-12-24, schematic) |
 | R4 | binary search rounds down by up to a full step | the DAC searches at mid-steps (two half units, one bypassed at a time, each with its path switch: `dac` bench, `half_step_lsb`); `cal` at ff_cold | the logic bench's nearest-code case is open: it comes with the logic bench |

@@ -12,9 +12,6 @@
 # filter in which the five instances are probed OTAs; nothing else changes.
 # With no injection the probes are shorts and opens. The load side of a probe
 # is its OTA side plus the injected 1 V, so no node of the cell is named.
-# Each of a deck's 21 analyses finds the operating point again: Newton's
-# method and gmin stepping fail on it and source stepping finds it, so the
-# decks go to source stepping at once (noopiter, gminsteps=0).
 # Prints pm_dm_deg and pm_cm_deg for every position and vc (the worst counts),
 # and each one by name for the record.
 source [file join [file dirname [file dirname [file normalize [info script]]]] scripts bench.tcl]
@@ -127,7 +124,6 @@ foreach {code vc} $codes {
         "xf inp inn outp outn vc vcm ib1 ib2 ib3 ib4 ib5 vdda 0 filter" \
         "i1 ib1 0 1u" "i2 ib2 0 1u" "i3 ib3 0 1u" "i4 ib4 0 1u" "i5 ib5 0 1u" \
         "coutp outp 0 2p" "coutn outn 0 2p" \
-        ".options noopiter gminsteps=0" \
         ".control" "op"]
     set k 0
     foreach {pos file inst name} $positions {

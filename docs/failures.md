@@ -177,41 +177,51 @@ names the run that showed it (schematic level unless said).
   check 2,029 s, faults 370 s) against the 30 minutes the whole-circuit issue
   aims at.
 - Cause: most of the time is the calibration deck, one in each bench run
-  that calibrates (76 in a whole run). Four things cost time there and in the
-  other transient and small-signal decks without changing a figure:
-  Newton's first try and gmin stepping, which fail on the tuner and on the
-  whole IP before source stepping and the pseudo-transient take over; the
-  strobe windows' step limiter with corners every 5 ns (ngspice takes about
-  four steps from one corner to the next whatever the distance, so its
-  steps were near 1 ns); a second 5 ms pseudo-transient in the ac deck for
-  the common-mode errors; and gmin stepping before each of ota_loop's 21
-  operating points, which source stepping then finds.
-- Fix: the transient decks skip Newton's first try and gmin stepping
-  (bench::op_path), the strobe windows' corners are 9 ns apart (steps under
-  4.8 ns), the first calibration deck runs 68 cycles instead of 72, the ac
-  deck reads the common-mode errors at the AC analysis's own operating point,
-  and ota_loop goes to source stepping at once. Runs of `signoff sim` of
-  2026-12-24, six to eight at once, schematic, old against new: cal at tt and
-  at ss_cold (11 draws each) froze the same codes with the same tau_err_pct
-  and ota_gain_db to the digits printed, its deck 100 s against 81 s at tt;
+  that calibrates (76 in a whole run then). Three things cost time there and
+  in the other decks without changing a figure: Newton's first try and gmin
+  stepping, which mostly fail on the tuner and on the whole IP before source
+  stepping and the pseudo-transient take over; the strobe windows' step
+  limiter with corners every 5 ns (ngspice takes about four steps from one
+  corner to the next whatever the distance, so its steps were near 1 ns); and
+  a second 5 ms pseudo-transient in the ac deck for the common-mode errors.
+  A retried search also ran a short deck and then a long one.
+- Fix: the calibration, thd, psrr (clocked check) and function decks skip
+  Newton's first try and gmin stepping (bench::op_path), the strobe windows'
+  corners are 9 ns apart (steps under 4.8 ns), and the ac deck reads the
+  common-mode errors at the AC analysis's own operating point. Runs of
+  `signoff sim` of 2026-12-24, six to eight at once, schematic, old against
+  new: cal at tt and at ss_cold (11 draws each) froze the same codes with the
+  same tau_err_pct to the digits printed, its deck 100 s against 81 s at tt;
   thd at tt -62.124 dB in both, 271 s against 240 s; psrr at tt (nominal) the
   same three figures, 253 s against 208 s; function at tt -0.45687 dB in both,
   331 s against 255 s; ac at ff_cold the same edge, ripple, stopband and
-  common-mode errors, 288 s against 188 s; ota_loop at tt the same phase
-  margins within 0.01 degree, 223 s against 62 s. At ss_hot (11 draws) the
-  codes were the same again, but the cal bench's ramp deck moved tau_err_pct
-  in two draws (0.985 to 1.048% and 0.597 to 0.642%): in one of them the old
-  sequence had found the ramp's operating point by gmin stepping. The ramp and
-  frozen decks went back to ngspice's own sequence.
+  common-mode errors, 288 s against 188 s. At ss_hot (11 draws) the codes
+  were the same again, but with the same change the cal bench's ramp deck
+  moved tau_err_pct in two draws (0.985 to 1.048% and 0.597 to 0.642%; in one
+  the old sequence had found its operating point by gmin stepping), so the
+  ramp and frozen decks keep ngspice's own sequence.
 - Then the calibration became one deck that may run 140 cycles (a search and
   its retry) and stops one cycle after cal_done rises, keeping only the nodes
   it reads: a retried search, as in the planted fault, no longer runs a short
   deck first. At tt (11 draws) it froze the same codes with the same replica
   extremes and tau_err_pct as the two decks; the planted fault's runs took
   218..287 s at the four corners, four at once with four other runs, where the
-  fault check took 370 s and 403 s in the two CI runs before.
+  fault check took 370 s and 403 s in the two CI runs before. R1's two
+  common-mode cases became two more decks of the ac bench at ff_cold, on its
+  calibration: the same edges and ripples (3,201.1 and 3,211.3 Hz, 0.587 and
+  0.674 dB), and two calibrations fewer.
 - Not taken: skipping source stepping too (srcsteps=0) started the
   pseudo-transient elsewhere, and in sample 4 at tt the deck froze code 44
   against 45 (1 ns steps from either start froze 45); 50 ns steps outside the
   windows froze the same 22 codes but moved the replica's extremes by up to
-  0.9 mV at ss_cold (scratch copies of the cal bench's decks).
+  0.9 mV at ss_cold (scratch copies of the cal bench's decks). ota_loop went
+  to source stepping at once too (223 s against 62 s at tt, the same margins
+  within 0.01 degree), but in CI's run of d6d6a52 (1,658 s in all: spec check
+  1,373 s, faults 195 s) its margins moved by 0.01 degree at ss_hot and
+  ff_cold and at ss_cold, pm_cm of t1a, from 61.81 to 60.90 degrees at codes
+  64 and 119: there gmin stepping finds the
+  true operating point and source stepping fails, so the AC analysis was
+  taken around the end of a 10 us pseudo-transient. ota_loop keeps ngspice's
+  own sequence. In the same run the function bench's gain at ss_cold moved by
+  0.0002 dB (-0.4543 to -0.4545 dB); every other row's figure was the same to
+  the four digits of the README's table.

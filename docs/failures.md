@@ -219,9 +219,8 @@ names the run that showed it (schematic level unless said).
   within 0.01 degree), but in CI's run of d6d6a52 (1,658 s in all: spec check
   1,373 s, faults 195 s) its margins moved by 0.01 degree at ss_hot and
   ff_cold and at ss_cold, pm_cm of t1a, from 61.81 to 60.90 degrees at codes
-  64 and 119: there gmin stepping finds the
-  true operating point and source stepping fails, so the AC analysis was
-  taken around the end of a 10 us pseudo-transient. ota_loop keeps ngspice's
-  own sequence. In the same run the function bench's gain at ss_cold moved by
+  64 and 119: there gmin stepping finds the true operating point and source
+  stepping fails, so the AC analysis was taken around the end of a 10 us
+  pseudo-transient. ota_loop keeps ngspice's own sequence. In the same run the function bench's gain at ss_cold moved by
   0.0002 dB (-0.4543 to -0.4545 dB); every other row's figure was the same to
   the four digits of the README's table.

@@ -224,3 +224,6 @@ names the run that showed it (schematic level unless said).
   pseudo-transient. ota_loop keeps ngspice's own sequence. In the same run the function bench's gain at ss_cold moved by
   0.0002 dB (-0.4543 to -0.4545 dB); every other row's figure was the same to
   the four digits of the README's table.
+- Result: .ci/run on a clean clone of b0c72a8, with ota_loop as before,
+  took 1,647 s (spec check 1,336 s, faults 223 s), its figures as in the
+  README's table.

@@ -203,20 +203,23 @@ names the run that showed it (schematic level unless said).
 - Then the calibration became one deck that may run 140 cycles (a search and
   its retry) and stops one cycle after cal_done rises, keeping only the nodes
   it reads: a retried search, as in the planted fault, no longer runs a short
-  deck first. At tt (11 draws) it froze the same codes with the same replica
-  extremes and tau_err_pct as the two decks; the planted fault's runs took
-  218..287 s at the four corners, four at once with four other runs, where the
-  fault check took 370 s and 403 s in the two CI runs before. R1's two
-  common-mode cases became two more decks of the ac bench at ff_cold, on its
-  calibration: the same edges and ripples (3,201.1 and 3,211.3 Hz, 0.587 and
-  0.674 dB), and two calibrations fewer.
+  deck first. At tt (11 draws, `signoff sim` cal, schematic) it froze the
+  same codes with the same replica extremes and tau_err_pct as the two decks;
+  at ss_hot (11 draws, the same) the codes were those of a5e3a2a. The planted
+  fault's runs took 218..287 s at the four corners (`signoff run --only
+  faults`, stopped once the patched runs were done; four at once with four
+  other runs), where the fault check took 370 s and 403 s in the two CI runs
+  before. R1's two common-mode cases became two more decks of the ac bench at
+  ff_cold, on its calibration: the same edges and ripples as before (3,201.1
+  and 3,211.3 Hz, 0.587 and 0.674 dB; `signoff sim` ac at ff_cold and CI's
+  runs, schematic), and two calibrations fewer.
 - Not taken: skipping source stepping too (srcsteps=0) started the
   pseudo-transient elsewhere, and in sample 4 at tt the deck froze code 44
   against 45 (1 ns steps from either start froze 45); 50 ns steps outside the
   windows froze the same 22 codes but moved the replica's extremes by up to
   0.9 mV at ss_cold (scratch copies of the cal bench's decks). ota_loop went
   to source stepping at once too (223 s against 62 s at tt, the same margins
-  within 0.01 degree), but in CI's run of d6d6a52 (1,658 s in all: spec check
+  within 0.01 degree), but in CI's run of d6d6a52 (schematic; 1,658 s in all: spec check
   1,373 s, faults 195 s) its margins moved by 0.01 degree at ss_hot and
   ff_cold and at ss_cold, pm_cm of t1a, from 61.81 to 60.90 degrees at codes
   64 and 119: there gmin stepping finds the true operating point and source
@@ -225,5 +228,5 @@ names the run that showed it (schematic level unless said).
   0.0002 dB (-0.4543 to -0.4545 dB); every other row's figure was the same to
   the four digits of the README's table.
 - Result: .ci/run on a clean clone of b0c72a8, with ota_loop as before,
-  took 1,647 s (spec check 1,336 s, faults 223 s), its figures as in the
-  README's table.
+  took 1,647 s (spec check 1,336 s, faults 223 s), its figures (schematic) as
+  in the README's table.

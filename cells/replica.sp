@@ -1,7 +1,7 @@
 * replica: the master integrator of the tuning loop. One rcell of the filter's own
 * segments (6 in series per half), MIM capacitors of the filter's kind and one
 * filter OTA, fully differential:
-*   R C = 6 x 700 kohm x 1.4286 pF = 6.000 us = (Vin/Vth) N T at N = 6, T = 1 us,
+*   R C = 6 x 636.4 kohm x 1.5714 pF = 6.000 us = (Vin/Vth) N T at N = 6, T = 1 us,
 *   that is 0.1282 of the filter's unit (Rseg Cu = 46.81 us): 1/7.80.
 * Ramp V = yp - yn: precharged to -Vth (yp = plo, yn = phi), then
 *   V(t) = -Vth + Vin t / (R C); the comparator judges V at N T.
@@ -34,8 +34,8 @@ xr6 r5p r5n xp xn vc vssa rseg
 xk_p tlo xp sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97 $ 75 fF: the rcell's Cch / 6
 xk_n thi xn sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97
 * ---- integrating capacitors: plate a on the virtual ground, plate b switched
-xc_p xp bp sky130_fd_pr__cap_mim_m3_1 w=26.57 l=26.57 $ 1.4286 pF
-xc_n xn bn sky130_fd_pr__cap_mim_m3_1 w=26.57 l=26.57
+xc_p xp bp sky130_fd_pr__cap_mim_m3_1 w=27.88 l=27.88 $ 1.5714 pF
+xc_n xn bn sky130_fd_pr__cap_mim_m3_1 w=27.88 l=27.88
 * ---- the OTA: inn = xp (its cap goes to outp = yp), inp = xn
 xota xn xp yp yn vcm ibias vdda vssa ota
 * ---- precharge and run switches

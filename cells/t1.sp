@@ -1,21 +1,21 @@
 * t1: first biquad, (s^2 + 3.751549) / (s^2 + 0.555154 s + 0.628270), gain k1 = 0.124779,
 * a fully differential Tow-Thomas pair with a feed-forward notch (two OTAs; the
 * loop's inversion is a crossed pair of wires). Sizes come from scripts/synth.py
-* (Rseg 700 kohm at the calibrated vc, unit capacitance Cu = 66.872 pF):
+* (Rseg 636.4 kohm at the calibrated vc, unit capacitance Cu = 73.559 pF):
 *   A (output outp/outn):  s ca V1 = -(Gq V1 - Gfb V2 + s cf Vin)
 *   B (internal v2p/v2n):  s cb V2 = -(G12 V1 + G2 Vin)
-* segments q 6, fb 3, n12 6, n2 8 (DC gain n12/n2 = 0.75); ca 20.076 pF,
-* cb 19.697 pF, cf 2.505 pF. A cap_mim_m3_1 of n*75 fF/6 across each n-segment
+* segments q 6, fb 3, n12 6, n2 8 (DC gain n12/n2 = 0.75); ca 22.084 pF,
+* cb 21.666 pF, cf 2.756 pF. A cap_mim_m3_1 of n*75 fF/6 across each n-segment
 * rcell cancels the typical part of its distributed excess phase (synth.py).
 * MIM: C = 2 fF/um^2 (w+0.15)(l+0.15), so a side of sqrt(C/2f) - 0.15 um.
 * Virtual grounds: a_xp (OTA inn, feeds outp through ca), a_xn (OTA inp).
 .subckt t1 inp inn outp outn vc vcm iba ibb vdda vssa
 * ---- integrator A: the section output
 xota_a a_xn a_xp outp outn vcm iba vdda vssa ota
-xca_p outp a_xp sky130_fd_pr__cap_mim_m3_1 w=100.04 l=100.04 $ ca = 0.3002 Cu = 20.076 pF
-xca_n outn a_xn sky130_fd_pr__cap_mim_m3_1 w=100.04 l=100.04
-xcf_p inp a_xp sky130_fd_pr__cap_mim_m3_1 w=35.24 l=35.24 $ cf = k1 ca = 2.505 pF: the notch's s^2 term
-xcf_n inn a_xn sky130_fd_pr__cap_mim_m3_1 w=35.24 l=35.24
+xca_p outp a_xp sky130_fd_pr__cap_mim_m3_1 w=104.93 l=104.93 $ ca = 0.3002 Cu = 22.084 pF
+xca_n outn a_xn sky130_fd_pr__cap_mim_m3_1 w=104.93 l=104.93
+xcf_p inp a_xp sky130_fd_pr__cap_mim_m3_1 w=36.97 l=36.97 $ cf = k1 ca = 2.756 pF: the notch's s^2 term
+xcf_n inn a_xn sky130_fd_pr__cap_mim_m3_1 w=36.97 l=36.97
 * Rq, 6 segments from outp into a_xp: damping a1 = Gq/ca
 xq1 outp outn q1p q1n vc vssa rseg
 xq2 q1p q1n q2p q2n vc vssa rseg
@@ -33,8 +33,8 @@ xkf_p v2n a_xp sky130_fd_pr__cap_mim_m3_1 w=4.18 l=4.18 $ 37.5 fF
 xkf_n v2p a_xn sky130_fd_pr__cap_mim_m3_1 w=4.18 l=4.18
 * ---- integrator B: the internal node, scaled to 0.84 of the output's peak
 xota_b b_xn b_xp v2p v2n vcm ibb vdda vssa ota
-xcb_p v2p b_xp sky130_fd_pr__cap_mim_m3_1 w=99.09 l=99.09 $ cb = 0.2946 Cu = 19.697 pF
-xcb_n v2n b_xn sky130_fd_pr__cap_mim_m3_1 w=99.09 l=99.09
+xcb_p v2p b_xp sky130_fd_pr__cap_mim_m3_1 w=103.93 l=103.93 $ cb = 0.2946 Cu = 21.666 pF
+xcb_n v2n b_xn sky130_fd_pr__cap_mim_m3_1 w=103.93 l=103.93
 * R12, 6 segments from the output into b_xp
 xa1 outp outn a1p a1n vc vssa rseg
 xa2 a1p a1n a2p a2n vc vssa rseg

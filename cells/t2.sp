@@ -1,18 +1,18 @@
 * t2: second biquad, (s^2 + 1.801726) / (s^2 + 0.137258 s + 1.029517), gain k2 = 0.328889
 * (Q 7.39: the sensitive section). Same form as t1: a fully differential
 * Tow-Thomas pair with a feed-forward notch, the loop's inversion a crossed pair.
-* Sizes from scripts/synth.py (Rseg 700 kohm, Cu = 66.872 pF):
+* Sizes from scripts/synth.py (Rseg 636.4 kohm, Cu = 73.559 pF):
 *   A (output outp/outn):  s ca V1 = -(Gq V1 - Gfb V2 + s cf Vin)
 *   B (internal v2p/v2n):  s cb V2 = -(G12 V1 + G2 Vin)
-* segments q 24, fb 3, n12 4, n2 7 (DC gain n12/n2 = 4/7); ca 20.300 pF,
-* cb 17.831 pF, cf 6.676 pF; a MIM of n*75 fF/6 across each rcell.
+* segments q 24, fb 3, n12 4, n2 7 (DC gain n12/n2 = 4/7); ca 22.330 pF,
+* cb 19.614 pF, cf 7.344 pF; a MIM of n*75 fF/6 across each rcell.
 .subckt t2 inp inn outp outn vc vcm iba ibb vdda vssa
 * ---- integrator A: the section output
 xota_a a_xn a_xp outp outn vcm iba vdda vssa ota
-xca_p outp a_xp sky130_fd_pr__cap_mim_m3_1 w=100.60 l=100.60 $ ca = 0.3036 Cu = 20.300 pF
-xca_n outn a_xn sky130_fd_pr__cap_mim_m3_1 w=100.60 l=100.60
-xcf_p inp a_xp sky130_fd_pr__cap_mim_m3_1 w=57.63 l=57.63 $ cf = k2 ca = 6.676 pF
-xcf_n inn a_xn sky130_fd_pr__cap_mim_m3_1 w=57.63 l=57.63
+xca_p outp a_xp sky130_fd_pr__cap_mim_m3_1 w=105.51 l=105.51 $ ca = 0.3036 Cu = 22.330 pF
+xca_n outn a_xn sky130_fd_pr__cap_mim_m3_1 w=105.51 l=105.51
+xcf_p inp a_xp sky130_fd_pr__cap_mim_m3_1 w=60.45 l=60.45 $ cf = k2 ca = 7.344 pF
+xcf_n inn a_xn sky130_fd_pr__cap_mim_m3_1 w=60.45 l=60.45
 * Rq, 24 segments from outp into a_xp: the light damping of Q 7.39 (a1 = Gq/ca)
 xq1 outp outn q1p q1n vc vssa rseg
 xq2 q1p q1n q2p q2n vc vssa rseg
@@ -48,8 +48,8 @@ xkf_p v2n a_xp sky130_fd_pr__cap_mim_m3_1 w=4.18 l=4.18 $ 37.5 fF
 xkf_n v2p a_xn sky130_fd_pr__cap_mim_m3_1 w=4.18 l=4.18
 * ---- integrator B: the internal node, 0.89 of the output's peak
 xota_b b_xn b_xp v2p v2n vcm ibb vdda vssa ota
-xcb_p v2p b_xp sky130_fd_pr__cap_mim_m3_1 w=94.27 l=94.27 $ cb = 0.2666 Cu = 17.831 pF
-xcb_n v2n b_xn sky130_fd_pr__cap_mim_m3_1 w=94.27 l=94.27
+xcb_p v2p b_xp sky130_fd_pr__cap_mim_m3_1 w=98.88 l=98.88 $ cb = 0.2666 Cu = 19.614 pF
+xcb_n v2n b_xn sky130_fd_pr__cap_mim_m3_1 w=98.88 l=98.88
 * R12, 4 segments from the output into b_xp
 xa1 outp outn a1p a1n vc vssa rseg
 xa2 a1p a1n a2p a2n vc vssa rseg

@@ -1,11 +1,11 @@
 * t3: the real pole, k3 / (s + 0.462118) with k3 = 1.077561: one lossy
 * fully differential integrator. Sizes from scripts/synth.py:
 *   s c V = -(Gq V + Gin Vin),  Gin/Gq = nq/nin = 7/3 = k3/0.462118 (0.0077% high)
-* c = Gq/0.462118 = 0.3091 Cu = 20.672 pF; a MIM of n*75 fF/6 across each rcell.
+* c = Gq/0.462118 = 0.3091 Cu = 22.740 pF; a MIM of n*75 fF/6 across each rcell.
 .subckt t3 inp inn outp outn vc vcm ib vdda vssa
 xota c_xn c_xp outp outn vcm ib vdda vssa ota
-xc_p outp c_xp sky130_fd_pr__cap_mim_m3_1 w=101.52 l=101.52 $ 20.672 pF
-xc_n outn c_xn sky130_fd_pr__cap_mim_m3_1 w=101.52 l=101.52
+xc_p outp c_xp sky130_fd_pr__cap_mim_m3_1 w=106.48 l=106.48 $ 22.740 pF
+xc_n outn c_xn sky130_fd_pr__cap_mim_m3_1 w=106.48 l=106.48
 * Rq, 7 segments from outp into c_xp
 xq1 outp outn q1p q1n vc vssa rseg
 xq2 q1p q1n q2p q2n vc vssa rseg

@@ -31,9 +31,9 @@ import numpy as np
 
 F0 = 3400.0
 W0 = 2 * np.pi * F0
-RSEG = 700e3            # one lvt segment at the calibrated vc, tt (cells/rseg.sp)
+RSEG = 700e3 / 1.1     # one lvt segment at the calibrated vc, tt (cells/rseg.sp): 636.4 kohm at 1.194 V
 CSEG = 75e-15           # its channel capacitance: 0.42 um x 20 um x 8.3 fF/um^2, plus junctions
-CU = 1 / (W0 * RSEG)    # unit capacitance, 66.9 pF
+CU = 1 / (W0 * RSEG)    # unit capacitance, 73.6 pF
 TAU_SEG = W0 * RSEG * CSEG   # one segment's R Cch, normalised
 GBW = 3e6 / F0          # OTA unity-gain frequency, normalised
 A0 = 1000.0             # OTA DC gain (60 dB)

@@ -7,7 +7,7 @@
 #   make synth                     the rounding script's response against the ideal
 #   make dacstr                    type out cells/dacstr.sp again from its generator
 #   make results RUN="..."         the README's results table from the last whole sign-off run
-#   make plots                     docs/response.png from the last whole sign-off run
+#   make plots                     doc/response.png from the last whole sign-off run
 
 BENCH ?= function
 CORNER ?= tt

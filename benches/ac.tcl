@@ -10,7 +10,6 @@
 # and vcm - 1 mV, figures edge_cm_hi_hz, ripple_cm_hi_db, edge_cm_lo_hz and
 # ripple_cm_lo_db.
 source [file join [file dirname [file dirname [file normalize [info script]]]] scripts bench.tcl]
-source [file join $bench::root scripts meas.tcl]
 
 set cm_at {}
 foreach arg $argv {
@@ -25,28 +24,14 @@ set dir [bench::setting DIR]
 set positions {t1a xdut.xfilt.s1p xdut.xfilt.s1n t1b xdut.xfilt.xt1.v2p xdut.xfilt.xt1.v2n
     t2a xdut.xfilt.s2p xdut.xfilt.s2n t2b xdut.xfilt.xt2.v2p xdut.xfilt.xt2.v2n t3 outp outn}
 
-# The response at the frozen code with the input common mode CM from vcm, in
-# deck NAME, written to FILE. One operating point serves both the response
-# and the common-mode errors: keepopinfo leaves the one that the AC analysis
-# found as the plot op1, where they are read (a separate op took a second
-# pseudo-transient, half the deck's time). Returns the deck's log and the
-# response.
-proc response {name cm file} {
-    global code dir positions
-    set lines [list ".param lf_code=$code" ".options keepopinfo" ".control" [bench::settle_op] \
-        "ac dec 200 100 100k" \
-        "let h = vdb(outp, outn) - vdb(sig_p, sig_n)" \
-        "wrdata [file join $dir $file] h" \
-        "setplot op1"]
-    foreach {pos p n} $positions {
-        lappend lines "let cm_err_${pos}_mv = 1000 * ((v($p) + v($n)) / 2 - v(vcm))" "print cm_err_${pos}_mv"
-    }
-    lappend lines ".endc"
-    set text [bench::run [bench::deck $name frozen [list clk low release never sig {dc 0 ac 0.5} cm $cm] [join $lines \n]]]
-    return [list $text [meas::read_table [file join $dir $file] 2]]
+# One operating point serves both the response and the common-mode errors:
+# the AC analysis keeps its own (a separate op took a second pseudo-transient,
+# half the deck's time).
+set cm_lines {}
+foreach {pos p n} $positions {
+    lappend cm_lines "let cm_err_${pos}_mv = 1000 * ((v($p) + v($n)) / 2 - v(vcm))" "print cm_err_${pos}_mv"
 }
-
-lassign [response ac 0 response.txt] text resp
+lassign [bench::response ac $code response.txt {} $cm_lines] text resp
 foreach {pos p n} $positions {
     bench::figure cm_err_${pos}_mv [bench::value $text cm_err_${pos}_mv]
 }
@@ -58,7 +43,7 @@ bench::figure gain_1k_db [meas::gain_at $resp 1000]
 
 if {[bench::setting CORNER] in $cm_at} {
     foreach {side cm} {hi 0.001 lo -0.001} {
-        lassign [response ac_cm_$side $cm response_cm_$side.txt] text resp
+        lassign [bench::response ac_cm_$side $code response_cm_$side.txt [list cm $cm]] text resp
         set edge [meas::edge $resp]
         bench::figure edge_cm_${side}_hz $edge
         bench::figure ripple_cm_${side}_db [meas::ripple $resp $edge]

@@ -15,7 +15,6 @@
 #       mismatch samples (SIGNOFF_SEED set), and is printed there alone: it is
 #       a check of the clock's path, and no row reads it.
 source [file join [file dirname [file dirname [file normalize [info script]]]] scripts bench.tcl]
-source [file join $bench::root scripts meas.tcl]
 
 set code [dict get [bench::calibrate] code]
 bench::figure code $code

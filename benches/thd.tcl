@@ -3,7 +3,6 @@
 # tone (T2 rings with a 0.68 ms time constant) and spans 4 periods. The clock
 # is held low in this deck: once calibrated it reaches only the ICG's input.
 source [file join [file dirname [file dirname [file normalize [info script]]]] scripts bench.tcl]
-source [file join $bench::root scripts meas.tcl]
 
 set code [dict get [bench::calibrate] code]
 bench::figure code $code

@@ -22,7 +22,7 @@
 *   all of it, so the tail rises by only about n Ut ln 4 (55 mV) instead of
 *   running up to vdda (0.4 V more on the tail, coupled into the inputs
 *   through the pair's gate area). This replaces the self-timed reset of the
-*   first cut (docs/failures.md): its 'done' latch was a second bistable
+*   first cut (doc/failures.md): its 'done' latch was a second bistable
 *   that could be set without a decision after a timestep the simulator
 *   rejected during the slow evaluation, and then reset the latch before it
 *   decided, so q kept its old value (seen at the first strobe after en, tt

@@ -10,7 +10,8 @@
 #   bench::deck NAME LOGIC STIMULUS ANALYSIS   write NAME.sp, return its path
 #   bench::run PATH                            run ngspice; error on any failure
 #   bench::value LOG NAME                      a 'name = number' the deck printed
-#   bench::calibrate                           the logic's calibration; a dict
+#   bench::calibrate ?AT?                      the logic's calibration; a dict
+#   bench::response NAME CODE FILE ...         the frozen IP's AC response
 #   bench::figure NAME VALUE                   print a figure for the tool
 
 namespace eval bench {
@@ -18,6 +19,8 @@ namespace eval bench {
     variable period 1e-6
     variable t_release 3e-6
 }
+
+source [file join $bench::root scripts meas.tcl]
 
 proc bench::setting {name} {
     if {![info exists ::env(SIGNOFF_$name)] || $::env(SIGNOFF_$name) eq ""} {
@@ -130,13 +133,23 @@ proc bench::fixture {stim kind} {
         "cc4 code4 0 5f" "cc5 code5 0 5f" "cc6 code6 0 5f"]] \n]
 }
 
-proc bench::deck {name logic stim analysis {kind whole}} {
+# AT moves a deck away from the corner's own temperature and supply (a dict
+# of temp and vdd, either or both): the lines come after the header, and the
+# last .temp and .param of a name win. The device list, and with it the
+# mismatch draw, is the same as at the corner's own.
+proc bench::deck {name logic stim analysis {kind whole} {at {}}} {
     variable root
     set dir [bench::setting DIR]
     set path [file join $dir $name.sp]
     set fh [open $path w]
-    puts $fh "* Ruftune $name deck, written by scripts/bench.tcl at [bench::setting CORNER]"
+    puts $fh "* Ruftune $name deck, written by scripts/bench.tcl at [bench::setting CORNER][bench::at_words $at]"
     puts $fh ".include \"[bench::setting HEADER]\""
+    if {[dict exists $at temp]} {
+        puts $fh ".temp [dict get $at temp]"
+    }
+    if {[dict exists $at vdd]} {
+        puts $fh ".param vdd=[dict get $at vdd]"
+    }
     puts $fh ".include \"[bench::setting NETLIST]\""
     puts $fh ".include \"[file join $root cells ruftune.sp]\""
     puts $fh [bench::logic $logic]
@@ -145,6 +158,43 @@ proc bench::deck {name logic stim analysis {kind whole}} {
     puts $fh ".end"
     close $fh
     return $path
+}
+
+proc bench::at_words {at} {
+    set words {}
+    dict for {key value} $at {
+        lappend words "$key $value"
+    }
+    if {$words eq {}} {
+        return ""
+    }
+    return ", [join $words {, }]"
+}
+
+# The supply of a deck: the corner's, or the one AT sets.
+proc bench::vdd {{at {}}} {
+    if {[dict exists $at vdd]} {
+        return [dict get $at vdd]
+    }
+    return [bench::setting VDD]
+}
+
+# The response of the whole IP at the frozen code CODE, in deck NAME, written
+# to FILE (frequency, dB of the differential output over the differential
+# input): .ac after the settled operating point. STIM adds to the fixture's
+# settings (cm, the input common mode's offset from vcm), EXTRA are lines run
+# at the AC analysis's own operating point (setplot op1, kept by keepopinfo).
+# Returns the deck's log and the response.
+proc bench::response {name code file {stim {}} {extra {}} {at {}}} {
+    set dir [bench::setting DIR]
+    set lines [concat [list ".param lf_code=$code" ".options keepopinfo" ".control" [bench::settle_op] \
+        "ac dec 200 100 100k" \
+        "let h = vdb(outp, outn) - vdb(sig_p, sig_n)" \
+        "wrdata [file join $dir $file] h" \
+        "setplot op1"] $extra [list ".endc"]]
+    set text [bench::run [bench::deck $name frozen [dict merge {clk low release never sig {dc 0 ac 0.5}} $stim] \
+        [join $lines \n] whole $at]]
+    return [list $text [meas::read_table [file join $dir $file] 2]]
 }
 
 # Run one deck in the run folder (its working directory: the live logic names
@@ -189,7 +239,7 @@ proc bench::run {path {may_fail {}} {minutes 30}} {
 # settles through their resistors (4.2 Mohm into 20 pF, 84 us) and T2 rings
 # with a 0.68 ms time constant. At 10 us the state was not settled, and the
 # small-signal response at ff_cold came out 0.66 dB low with a wrong shape
-# (docs/failures.md). 5 ms in steps of at most 5 us leaves the response within
+# (doc/failures.md). 5 ms in steps of at most 5 us leaves the response within
 # 0.005 dB of a 15 ms run at ff_cold.
 proc bench::settle_op {} {
     return "optran 0 0 0 5u 5m 0"
@@ -203,7 +253,7 @@ proc bench::settle_op {} {
 # the calibration deck froze the same code in all 33 draws at tt, ss_cold and
 # ss_hot (four of which had found their operating point by gmin stepping
 # before) in about a fifth less time, and thd, psrr and function gave the
-# same figures at tt (docs/failures.md). The cal bench's ramp and frozen decks
+# same figures at tt (doc/failures.md). The cal bench's ramp and frozen decks
 # keep ngspice's own sequence: the ramp's tau moved by up to 0.06% at ss_hot.
 # Skipping source stepping too froze another code in one draw.
 proc bench::op_path {} {
@@ -230,7 +280,7 @@ proc bench::value {text name} {
 # (cells/strongarm.sp). Steps of at most 5 ns everywhere gave the same code as
 # 1 ns steps in a mismatch run at tt; the deck holds steps under 5 ns only
 # through the strobe cycles and 20 ns elsewhere (bench::strobe_windows), which
-# gave the same codes for less (docs/failures.md). A deck whose strobes did
+# gave the same codes for less (doc/failures.md). A deck whose strobes did
 # not all fall in their windows is run again with 5 ns steps throughout.
 #
 # Length: the deck may run 140 cycles past the release, for a search and its
@@ -255,7 +305,7 @@ namespace eval bench {
 # step and then doubles it: about four steps from one corner to the next,
 # whatever their distance. Corners every 9 ns gave steps of 0.4 to 4.8 ns
 # (10 ns gave up to 5.2 ns) in a scratch deck of one RC; corners every 5 ns,
-# as first written, took twice the steps for the same limit (docs/failures.md).
+# as first written, took twice the steps for the same limit (doc/failures.md).
 proc bench::strobe_windows {{count 0}} {
     variable period
     variable t_release
@@ -302,11 +352,11 @@ proc bench::strobes_aligned {text first count} {
     return [expr {$seen >= $strobes}]
 }
 
-proc bench::calibrate {} {
+proc bench::calibrate {{at {}}} {
     variable period
     variable t_release
     variable strobes
-    set vdd [bench::setting VDD]
+    set vdd [bench::vdd $at]
     set half [expr {$vdd / 2}]
     set cycles 140
     set end [expr {$t_release + $cycles * $period}]
@@ -356,7 +406,8 @@ proc bench::calibrate {} {
             "meas tran yn_max max v(xdut.yn) from=$t_release" \
             "meas tran yn_min min v(xdut.yn) from=$t_release" \
             ".endc"
-        set text [bench::run [bench::deck cal live {} [join $lines \n] tuner] [concat {t_done} $strobe_names]]
+        set text [bench::run [bench::deck [expr {$at eq {} ? "cal" : "cal_[dict get $at temp]"}] live {} \
+            [join $lines \n] tuner $at] [concat {t_done} $strobe_names]]
         if {[bench::value $text done_level] < $half} {
             continue
         }

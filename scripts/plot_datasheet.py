@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
-"""Draws the datasheet's response plot, docs/response.png, from a sign-off run.
+"""Draws the datasheet's response plot, doc/response.png, from a sign-off run.
 
 Usage: python3 scripts/plot_datasheet.py [RUN_FOLDER]   (default build/signoff/ruftune)
 
 It reads the ac bench's response at each corner (spec/ac/CORNER/response.txt,
 written by benches/ac.tcl: frequency in Hz, gain in dB, schematic level) and
 the ideal response of the specification's coefficients (scripts/synth.py), and
-writes docs/response.png: the whole response and the passband. Needs matplotlib.
+writes doc/response.png: the whole response and the passband. Needs matplotlib.
 """
 
 import os
@@ -51,8 +51,8 @@ def main():
         axis.grid(True, which="both", lw=0.3)
     passband.legend(fontsize=7)
     fig.tight_layout()
-    fig.savefig("docs/response.png")
-    print("wrote docs/response.png from", run)
+    fig.savefig("doc/response.png")
+    print("wrote doc/response.png from", run)
 
 
 if __name__ == "__main__":

@@ -23,7 +23,7 @@ typed out by `cells/gen_dacstr.py`), `rtl/ruftune_ctrl.sv` (the logic),
 `benches/` (ngspice decks and the Tcl benches that calibrate first),
 `scripts/` (measurements, the bench decks, the synthesis and rounding script),
 `tests/`, `signoff/` (the sign-off configuration, the locked limits and the
-list of open items, `signoff/pending`), `docs/` (datasheet, review table,
+list of open items, `signoff/pending`), `doc/` (datasheet, review table,
 design failures).
 
 ## Results
@@ -90,7 +90,7 @@ fault check 223 s.
 `make test` runs the project's own tests alone; `make sim BENCH=<name>
 CORNER=<corner>` runs one bench at one corner. After a whole run,
 `make results RUN="<which run>"` writes the table above (scripts/results_table.py)
-and `make plots` draws the datasheet's response (docs/response.png).
+and `make plots` draws the datasheet's response (doc/response.png).
 
 ## Tools
 

@@ -1,18 +1,19 @@
-* t2: second biquad, (s^2 + 1.801726) / (s^2 + 0.137258 s + 1.029517), gain k2 = 0.328889
+* t2: second biquad, (s^2 + 1.801726) / (s^2 + 0.137258 s + 1.029517), DC gain 6/7
 * (Q 7.39: the sensitive section). Same form as t1: a fully differential
 * Tow-Thomas pair with a feed-forward notch, the loop's inversion a crossed pair.
 * Sizes from scripts/synth.py (Rseg 636.4 kohm, Cu = 73.559 pF):
 *   A (output outp/outn):  s ca V1 = -(Gq V1 - Gfb V2 + s cf Vin)
 *   B (internal v2p/v2n):  s cb V2 = -(G12 V1 + G2 Vin)
-* segments q 24, fb 3, n12 4, n2 7 (DC gain n12/n2 = 4/7); ca 22.330 pF,
-* cb 19.614 pF, cf 7.344 pF; a MIM of n*75 fF/6 across each rcell.
+* segments q 24, fb 3, n12 6, n2 7 (DC gain n12/n2 = 6/7, 3/2 of equal
+* peaks, to make up T1's); ca 22.330 pF, cb 13.076 pF, cf 10.937 pF; a MIM of
+* n*75 fF/6 across each rcell.
 .subckt t2 inp inn outp outn vc vcm iba ibb vdda vssa
 * ---- integrator A: the section output
 xota_a a_xn a_xp outp outn vcm iba vdda vssa ota
 xca_p outp a_xp sky130_fd_pr__cap_mim_m3_1 w=105.51 l=105.51 $ ca = 0.3036 Cu = 22.330 pF
 xca_n outn a_xn sky130_fd_pr__cap_mim_m3_1 w=105.51 l=105.51
-xcf_p inp a_xp sky130_fd_pr__cap_mim_m3_1 w=60.45 l=60.45 $ cf = k2 ca = 7.344 pF
-xcf_n inn a_xn sky130_fd_pr__cap_mim_m3_1 w=60.45 l=60.45
+xcf_p inp a_xp sky130_fd_pr__cap_mim_m3_1 w=73.80 l=73.80 $ cf = 10.937 pF
+xcf_n inn a_xn sky130_fd_pr__cap_mim_m3_1 w=73.80 l=73.80
 * Rq, 24 segments from outp into a_xp: the light damping of Q 7.39 (a1 = Gq/ca)
 xq1 outp outn q1p q1n vc vssa rseg
 xq2 q1p q1n q2p q2n vc vssa rseg
@@ -48,16 +49,18 @@ xkf_p v2n a_xp sky130_fd_pr__cap_mim_m3_1 w=4.18 l=4.18 $ 37.5 fF
 xkf_n v2p a_xn sky130_fd_pr__cap_mim_m3_1 w=4.18 l=4.18
 * ---- integrator B: the internal node, 0.89 of the output's peak
 xota_b b_xn b_xp v2p v2n vcm ibb vdda vssa ota
-xcb_p v2p b_xp sky130_fd_pr__cap_mim_m3_1 w=98.88 l=98.88 $ cb = 0.2666 Cu = 19.614 pF
-xcb_n v2n b_xn sky130_fd_pr__cap_mim_m3_1 w=98.88 l=98.88
-* R12, 4 segments from the output into b_xp
+xcb_p v2p b_xp sky130_fd_pr__cap_mim_m3_1 w=80.71 l=80.71 $ cb = 0.1778 Cu = 13.076 pF
+xcb_n v2n b_xn sky130_fd_pr__cap_mim_m3_1 w=80.71 l=80.71
+* R12, 6 segments from the output into b_xp
 xa1 outp outn a1p a1n vc vssa rseg
 xa2 a1p a1n a2p a2n vc vssa rseg
 xa3 a2p a2n a3p a3n vc vssa rseg
-xa4 a3p a3n b_xp b_xn vc vssa rseg
-xka_p outp b_xp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF
-xka_n outn b_xn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-* R2, 7 segments from the input into b_xp
+xa4 a3p a3n a4p a4n vc vssa rseg
+xa5 a4p a4n a5p a5n vc vssa rseg
+xa6 a5p a5n b_xp b_xn vc vssa rseg
+xka_p outp b_xp sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97 $ 75 fF
+xka_n outn b_xn sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97
+* R2, 7 segments from the input into b_xp: the notch's constant term
 xi1 inp inn i1p i1n vc vssa rseg
 xi2 i1p i1n i2p i2n vc vssa rseg
 xi3 i2p i2n i3p i3n vc vssa rseg

@@ -12,9 +12,12 @@ of inverting integrators with a feed-forward notch (no third OTA):
   =>  V1/Vin = -(cf/ca) (s^2 + Gfb G2/(cf cb)) / (s^2 + s Gq/ca + Gfb G12/(ca cb))
 
 (the minus sign on Gfb is a crossed pair of wires), so
-  ca = Gq/a1,  cb = Gfb G12/(b0 ca),  cf = k ca,  G2/G12 = k wz^2/b0 (the DC gain).
+  ca = Gq/a1,  cb = Gfb G12/(b0 ca),  G2/G12 = n12/n2 (the DC gain),
+  cf = (G2/G12) (b0/wz^2) ca, so the zero is exact whatever the DC gain.
 The three DC gains are integer ratios whose product is exactly 1:
-  T1 n12/n2 = 6/8, T2 n12/n2 = 4/7, T3 nq/nin = 7/3.
+  T1 n12/n2 = 6/12, T2 n12/n2 = 6/7, T3 nq/nin = 7/3.
+T1 runs at 2/3 of the gain that gives equal peaks, and T2 makes it up: T1's
+output drives T2's input rcells, whose third harmonic T2 raises near its pole.
 Each resistor is a distributed RC line: its transfer admittance is
   y21 = -(1/R) theta/sinh(theta),  theta^2 = s R Cch,  about (1/R)(1 - s R Cch/6),
 so it carries a negative capacitance -Cch/6 from its driving node into the
@@ -44,17 +47,17 @@ T1 = dict(wz2=3.751549, a1=0.555154, b0=0.628270, k=0.124779)
 T2 = dict(wz2=1.801726, a1=0.137258, b0=1.029517, k=0.328889)
 T3 = dict(p=0.462118, k=1.077561)
 
-# Integer segment counts per half (chosen for caps near 20 pF and internal nodes
-# scaled to the output's peak: see the node peaks printed below).
-N1 = dict(q=6, fb=3, n12=6, n2=8)
-N2 = dict(q=24, fb=3, n12=4, n2=7)
+# Integer segment counts per half (chosen for caps near 20 pF, and for the
+# node peaks printed below: T1's at 2/3 of the output's, the rest near it).
+N1 = dict(q=6, fb=3, n12=6, n2=12)
+N2 = dict(q=24, fb=3, n12=6, n2=7)
 N3 = dict(q=7, inp=3)
 
 
 def biquad_caps(t, n):
     ca = (1 / n["q"]) / t["a1"]
     cb = (1 / n["fb"]) * (1 / n["n12"]) / (t["b0"] * ca)
-    return dict(ca=ca, cb=cb, cf=t["k"] * ca)
+    return dict(ca=ca, cb=cb, cf=(n["n12"] / n["n2"]) * t["b0"] / t["wz2"] * ca)
 
 
 C1 = biquad_caps(T1, N1)

@@ -8,6 +8,9 @@
 #   make dacstr                    type out cells/dacstr.sp again from its generator
 #   make results RUN="..."         the README's results table from the last whole sign-off run
 #   make plots                     doc/response.png from the last whole sign-off run
+#   make drift-mismatch            bench drift over the 10-draw mismatch run at ss_hot and ff_cold
+#   make psrr-clocked              bench psrr_clocked over the 10-draw mismatch run at tt (hours)
+#   make crossings                 each block's shortest bench at the five crossings
 
 BENCH ?= function
 CORNER ?= tt
@@ -15,7 +18,7 @@ CONFIG := signoff/ruftune.toml
 PYTHON ?= python3
 VVP := build/rtl/ruftune_cosim.vvp
 
-.PHONY: all rtl sim test signoff check synth dacstr drift results plots clean
+.PHONY: all rtl sim test signoff check synth dacstr drift results plots clean drift-mismatch psrr-clocked crossings
 
 all: rtl
 
@@ -59,3 +62,24 @@ clean:
 # temperature (calibrated at 85 C, run at -20 C): a recorded run, no row.
 drift:
 	signoff sim $(CONFIG) temp_drift --corner ss_hot
+
+# Recorded runs, outside CI (results in doc/, with the run named).
+JOBS ?= 8
+CROSSINGS := ff_hot_lowv ss_cold_rclow ff_hot_rchigh tt_lowv tt_highv
+CROSSING_BENCHES := dac vcbuf_loop startup ota_loop cal ac
+
+drift-mismatch: rtl
+	for corner in ss_hot ff_cold; do \
+	    signoff sim $(CONFIG) drift --corner $$corner --samples 10 -j $(JOBS) --out build/signoff/drift_mismatch.$$corner \
+	        > build/signoff/drift_mismatch.$$corner.log 2>&1; \
+	    tail -n 6 build/signoff/drift_mismatch.$$corner.log; \
+	done
+
+psrr-clocked: rtl
+	signoff sim $(CONFIG) psrr_clocked --corner tt --samples 10 -j $(JOBS) --out build/signoff/psrr_clocked
+
+crossings: rtl
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$corner $$bench; done; done | \
+	    xargs -P $(JOBS) -n 2 sh -c 'signoff sim benches/crossings.toml $$1 --corner $$0 --out build/crossings/$$1.$$0 > build/crossings/$$1.$$0.log 2>&1; echo "$$0 $$1: exit $$?"'
+	cat build/crossings/*.log

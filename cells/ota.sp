@@ -106,15 +106,18 @@ xmr   r r rm vssa sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20
 xmr2  rm r vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xms   s r sm vssa sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xms2  sm r vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* PI compensation of node s: Rc (about 300 kohm) sets the proportional gain,
-* Cc_cm (6.1 pF) the integral part. Cc_cm returns to r, not to vssa: s and r
+* PI compensation of node s: Rc (about 200 kohm) sets the proportional gain,
+* Cc_cm (12.8 pF) the integral part. Cc_cm returns to r, not to vssa: s and r
 * share their operating point (within the -22..+37 mV above), so the capacitor
 * holds almost no voltage in steady state and starts there at any power-up,
-* instead of charging to 0.7 V through Rc (about 2 us) after it; and its
+* instead of charging to 0.7 V through Rc (about 3 us) after it; and its
 * current into r is mirrored into s, which halves the PI's effective
-* resistance (the CM crossover is 0.45..0.62 MHz with the tail path below)
-xrc   s sc vssa sky130_fd_pr__res_high_po w=0.35 l=300
-xccm  sc r sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+* resistance (the CM crossover is 0.29..0.44 MHz with the tail path below).
+* The PI's zero (62 kHz) sits a decade under the crossover: with 300 kohm and
+* 6.1 pF it cost 8 degrees there, and T1's first OTA had 43.8 degrees at
+* ff_cold once the filter's capacitors grew by 1.1
+xrc   s sc vssa sky130_fd_pr__res_high_po w=0.35 l=200
+xccm  sc r sky130_fd_pr__cap_mim_m3_1 w=80 l=80
 * tail control: the pair xq1 (s) / xq2 (r), lvt W=5 L=1 in weak inversion
 * (Vgs about 0.45 V leaves the sinks 0.2 V), each on its own 1 uA sink, with
 * 230 kohm between the sources. It steers 0..2 uA into the PMOS diode xmdp
@@ -191,7 +194,7 @@ cw_cz1  cz1 vssa 12f  $ MIM bottom plate to substrate, 24 um square of met3
 cw_cz2  cz2 vssa 12f  $ MIM bottom plate to substrate, 24 um square of met3
 cw_senp senp vssa 5f  $ wire estimate: 25 um of met1 from outp to the sense gate
 cw_senn senn vssa 5f  $ wire estimate: 25 um of met1 from outn to the sense gate
-cw_sc   sc vssa 40f   $ MIM bottom plate to substrate, 55 um square of met3
+cw_sc   sc vssa 85f   $ MIM bottom plate to substrate, 80 um square of met3
 cw_nb   nb vssa 8f    $ wire estimate: 40 um of met1 to the loads and sinks
 cw_pt   pt vssa 8f    $ wire estimate: 40 um of met1 along the tail
 cw_pd   pd vssa 3f    $ wire estimate: 15 um of met1

@@ -160,9 +160,45 @@ names the run that showed it (schematic level unless said).
   run at the least overdrive. A DC sweep of a six-segment rcell chain into a
   virtual ground at 400 mVpp gave H3 -51 dB at ff_cold against -62 dB at tt
   (scratch deck, schematic); the filter's inner nodes add to it.
-- Fix: not made yet; the row stands in signoff/pending (attempt 1 of 3 is
-  this analysis). More overdrive at ff_cold moves the top of the vc range past
-  what vcbuf gives at ss_hot, so the fix goes with the corners issue.
+- Attempt 1 was this analysis. Attempt 2 gave the rcells more overdrive:
+  every segment sized for 636.4 kohm (700 kohm over 1.1) and every filter
+  capacitor 1.1 times larger, so calibration settles 1.1 times higher in the
+  rcells' overdrive and ss_hot still stays under the 1.45 V ceiling (1f2e4a2;
+  from DC runs of one segment, vc 1.080 V at ff_cold, 1.194 at tt, 1.402 at
+  ss_hot). THD at ff_cold went to -48.05 dB (`signoff sim` thd at ff_cold on
+  1f2e4a2, code 21, schematic) and -68.1 dB at tt (the same, code 54).
+- Then we looked for where the third harmonic is made, in scratch copies of
+  the thd deck at ff_cold with the code frozen at 21 (schematic). The output
+  read -48.6 dB, T1's output -56.1, T2's output -44.8 and T2's internal node
+  -32.4. Replacing the rcells of one place by linear resistors of the same
+  value moved the output to -55.5 dB for T2's input rcells, -54.9 for all of
+  T1's and -50.0 for T3's. T1's output drove T2's input rcells at the same
+  peak as the others (equal peaks), and the distortion current they make
+  near 3 kHz sits under T2's pole (3.45 kHz, Q 7.4), which raises it.
+- Attempt 3 moved gain from T1 to T2: T1's DC gain 1/2 (was 1) and T2's 6/7
+  (was 3/7), so T2's input rcells see half the swing. Variants in the same
+  scratch decks gave -51.2 dB (T1 0.6, T2 5/7), -52.6 (T1 0.5, T2 6/7),
+  -53.2 (T1 0.375, T2 8/7, more noise) and -51.6 (T1 0.5 with T3 at 7/2).
+  The middle one was taken (02170b7): scripts/synth.py places the notch zeros
+  exactly for the rounded gains (they had been 0.66% and -0.72% off), and
+  `make synth` gives the rounded response an edge of 3,399.1 Hz, 0.602 dB of
+  ripple and 41.55 dB in the stop band. `signoff sim` thd at ff_cold on
+  02170b7 reads -52.46 dB (code 21, schematic), which meets the limit of -50
+  and the target of -52. With T1 at half gain, T1's own input rcells set the
+  floor: making all of T1 linear gave -59.4 dB.
+
+## The common-mode loop's margin fell under 45 degrees after the resizing
+- Seen: `signoff sim` ota_loop at ff_cold on 31bfd21 (schematic) gave
+  ota_pm_cm 43.8 degrees in T1's first OTA (45.5 before the capacitors grew
+  by 1.1); the specification asks for 45 and the project for 50.
+- Cause: the CMFB's PI zero (300 kohm, 6.1 pF, 87 kHz) sat only a factor of
+  seven under the CM crossover (0.63 MHz) and cost 8 degrees there.
+- Fix: Rc 200 kohm and Cc_cm 12.8 pF put the zero at 62 kHz and the
+  crossover at 0.29..0.44 MHz. In a scratch copy of 31bfd21 with that change,
+  `signoff sim` ota_loop gave pm_cm 55.5 degrees at ff_cold, 58.5 at tt, 59.8
+  at ss_hot and 68.6 at ss_cold (schematic); 400 kohm with 9.8 pF gave 38.5
+  and 200 kohm with 6.1 pF 44.2 at ff_cold. The differential margins did not
+  move (66.7 degrees or more).
 
 ## CI's report of the bench times crashed
 - Seen: .ci/run ended with a Python StopIteration after the sign-off run

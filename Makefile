@@ -10,7 +10,9 @@
 #   make plots                     doc/response.png from the last whole sign-off run
 #   make drift-mismatch            bench drift over the 10-draw mismatch run at ss_hot and ff_cold
 #   make psrr-clocked              bench psrr_clocked over the 10-draw mismatch run at tt (hours)
+#   make psrr-mismatch             bench psrr over the 10-draw mismatch run at ss_cold and ff_cold
 #   make crossings                 each block's shortest bench at the five crossings
+#   make review-r5 / review-r10    rst_n part-way up the supply / overload, at every corner
 
 BENCH ?= function
 CORNER ?= tt
@@ -18,7 +20,7 @@ CONFIG := signoff/ruftune.toml
 PYTHON ?= python3
 VVP := build/rtl/ruftune_cosim.vvp
 
-.PHONY: all rtl sim test signoff check synth dacstr drift results plots clean drift-mismatch psrr-clocked crossings
+.PHONY: all rtl sim test signoff check synth dacstr drift results plots clean drift-mismatch psrr-clocked crossings review-r5 review-r10 psrr-mismatch
 
 all: rtl
 
@@ -69,6 +71,7 @@ CROSSINGS := ff_hot_lowv ss_cold_rclow ff_hot_rchigh tt_lowv tt_highv
 CROSSING_BENCHES := dac vcbuf_loop startup ota_loop cal ac
 
 drift-mismatch: rtl
+	mkdir -p build/signoff
 	for corner in ss_hot ff_cold; do \
 	    signoff sim $(CONFIG) drift --corner $$corner --samples 10 -j $(JOBS) --out build/signoff/drift_mismatch.$$corner \
 	        > build/signoff/drift_mismatch.$$corner.log 2>&1; \
@@ -78,8 +81,32 @@ drift-mismatch: rtl
 psrr-clocked: rtl
 	signoff sim $(CONFIG) psrr_clocked --corner tt --samples 10 -j $(JOBS) --out build/signoff/psrr_clocked
 
+psrr-mismatch: rtl
+	mkdir -p build/signoff
+	for corner in ss_cold ff_cold; do \
+	    signoff sim $(CONFIG) psrr --corner $$corner --samples 10 -j $(JOBS) --out build/signoff/psrr_mismatch.$$corner \
+	        > build/signoff/psrr_mismatch.$$corner.log 2>&1; \
+	    tail -n 6 build/signoff/psrr_mismatch.$$corner.log; \
+	done
+
 crossings: rtl
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$corner $$bench; done; done | \
 	    xargs -P $(JOBS) -n 2 sh -c 'signoff sim benches/crossings.toml $$1 --corner $$0 --out build/crossings/$$1.$$0 > build/crossings/$$1.$$0.log 2>&1; echo "$$0 $$1: exit $$?"'
 	cat build/crossings/*.log
+
+# The design review's R5 (rst_n part-way up the supply) and R10 (overload at
+# twice full scale): recorded runs at every corner, results in doc/.
+CORNERS := tt ss_hot ss_cold ff_cold
+
+review-r5: rtl
+	mkdir -p build/review
+	for corner in $(CORNERS); do echo $$corner; done | xargs -P $(JOBS) -I{} sh -c \
+	    'signoff sim $(CONFIG) rst_partway --corner {} -j 1 --out build/review/r5.{} > build/review/r5.{}.log 2>&1; echo "{}: exit $$?"'
+	grep -h "^rst_partway" build/review/r5.*.log
+
+review-r10: rtl
+	mkdir -p build/review
+	for corner in $(CORNERS); do echo $$corner; done | xargs -P $(JOBS) -I{} sh -c \
+	    'signoff sim $(CONFIG) overload --corner {} -j 1 --out build/review/r10.{} > build/review/r10.{}.log 2>&1; echo "{}: exit $$?"'
+	grep -h "^overload" build/review/r10.*.log

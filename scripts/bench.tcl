@@ -283,6 +283,11 @@ proc bench::value {text name} {
 # gave the same codes for less (doc/failures.md). A deck whose strobes did
 # not all fall in their windows is run again with 5 ns steps throughout.
 #
+# STIM adds to the fixture's settings (a supply ramp, another release), and
+# then its key from (default the release) is the time the 140 cycles count
+# from, and the deck takes 5 ns steps throughout (the windows follow the
+# release). DECK_NAME names the deck.
+#
 # Length: the deck may run 140 cycles past the release, for a search and its
 # retry (the retry ends 129 cycles after the release), with windows for the
 # retry's strobes too, and stops one cycle after cal_done rises (65.5 cycles
@@ -352,21 +357,29 @@ proc bench::strobes_aligned {text first count} {
     return [expr {$seen >= $strobes}]
 }
 
-proc bench::calibrate {{at {}}} {
+proc bench::calibrate {{at {}} {stim {}} {deck_name {}}} {
     variable period
     variable t_release
     variable strobes
     set vdd [bench::vdd $at]
     set half [expr {$vdd / 2}]
     set cycles 140
-    set end [expr {$t_release + $cycles * $period}]
+    set from $t_release
+    if {[dict exists $stim from]} {
+        set from [dict get $stim from]
+    }
+    set end [expr {$from + $cycles * $period}]
+    if {$deck_name eq {}} {
+        set deck_name [expr {[dict exists $at temp] ? "cal_[dict get $at temp]" : "cal"}]
+    }
     set count [expr {2 * $strobes}]
     lassign [bench::strobe_windows $count] first limiter
     set strobe_names {}
     for {set k 1} {$k <= $count} {incr k} {
         lappend strobe_names strobe$k
     }
-    foreach kind {windowed fine} {
+    set kinds [expr {$stim eq {} ? {windowed fine} : {fine}}]
+    foreach kind $kinds {
         if {$kind eq "windowed"} {
             set steps [list $limiter]
             set tran "tran 100n [format %g $end] 0 20n"
@@ -401,13 +414,13 @@ proc bench::calibrate {{at {}}} {
         lappend lines \
             "meas tran t_rel when v(rst_n)=$half rise=1" \
             "meas tran t_done when v(cal_done)=$half rise=1" \
-            "meas tran yp_max max v(xdut.yp) from=$t_release" \
-            "meas tran yp_min min v(xdut.yp) from=$t_release" \
-            "meas tran yn_max max v(xdut.yn) from=$t_release" \
-            "meas tran yn_min min v(xdut.yn) from=$t_release" \
+            "meas tran yp_max max v(xdut.yp) from=$from" \
+            "meas tran yp_min min v(xdut.yp) from=$from" \
+            "meas tran yn_max max v(xdut.yn) from=$from" \
+            "meas tran yn_min min v(xdut.yn) from=$from" \
             ".endc"
-        set text [bench::run [bench::deck [expr {$at eq {} ? "cal" : "cal_[dict get $at temp]"}] live {} \
-            [join $lines \n] tuner $at] [concat {t_done} $strobe_names]]
+        set text [bench::run [bench::deck $deck_name live $stim [join $lines \n] tuner $at] \
+            [concat {t_done} $strobe_names]]
         if {[bench::value $text done_level] < $half} {
             continue
         }

@@ -5,29 +5,30 @@
 * by a 1 uA source as the bias block does. The load is the rcell gates, a
 * plain capacitor (the lead's estimate 25 pF, the design range 5..60 pF).
 *
-* Loop gain: Tian's method, with the break in the last segment of the gain
-* divider's top leg (xrt7, between nodes t6 and fb inside the cell), the one
-* branch that all of the loop passes through. A series source e in that
-* segment (resistance R, no shunt part: its parasitics sit at its ends) is
-* the same as a current e/R from t6 into fb; so the two Tian runs are:
-*   run 1 (voltage injection): e = 1, i.e. ie_k = 1/R from t6 to fb;
-*          the probe node is at v(fb) - 1, the probe current is -(v(t6) - v(fb) + 1)/R
-*   run 2 (current injection): 1 A into fb;
-*          the probe node is at v(fb), the probe current is -((v(t6) - v(fb))/R + 1)
+* Loop gain: Tian's method, with the break in the first segment of the gain
+* divider's top leg (xrt1, between vout and t1 inside the cell): the divider
+* and its lead capacitor both hang on t1, so all of the loop passes through
+* it. A series source e in that segment (resistance R, no shunt part: its
+* parasitics sit at its ends) is the same as a current e/R from vout into t1;
+* so the two Tian runs are:
+*   run 1 (voltage injection): e = 1, i.e. ie_k = 1/R from vout to t1;
+*          the probe node is at v(t1) - 1, the probe current is -(v(vout) - v(t1) + 1)/R
+*   run 2 (current injection): 1 A into t1;
+*          the probe node is at v(t1), the probe current is -((v(vout) - v(t1))/R + 1)
 *   T = -1 / (1 - 1 / (2 (I1 V2 - V1 I2) - V1 - I2))
 * R is read from the operating point, so the break is exact at any corner.
-* (Checked against a copy of the cell with a real series probe: within
-* 0.3 % and 0.15 deg up to 30 MHz at ss_hot, 5 and 60 pF; schematic.)
 * pm_deg = 180 + phase(T) at the first |T| = 1, or the least 180 + phase(T)
 * anywhere |T| >= 1 if that is lower (a later crossing, e.g. a resonance
 * at light load, counts), printed for each of the six cases.
 *
 * Settling: three more copies (5, 25, 60 pF) step vin by the search's largest
 * step (0.1125 V at the DAC, 0.225 V at vc) and by 1 LSB (1.758 mV, 3.52 mV
-* at vc), at the middle and both ends of the range, with 10 ns edges. Each
-* step gets 4 us; the settling time is the last time |vout - final| > 0.9 mV
-* (1/4 LSB at vc) after the step, final being the mean of the last 0.2 us of
-* the window. Printed as settle_ns_<load>_<step> in ns.
+* at vc), at the middle and both ends of the range, with 10 ns edges, and
+* come back to mid-range from a trial code above the range (0.80 V at the
+* DAC, more than the buffer gives at 1.62 V). Each step gets 4 us; the
+* settling time is the last time |vout - final| > 0.9 mV (1/4 LSB at vc)
+* after the step, final being the mean of the last 0.2 us of the window.
+* Printed as settle_ns_<load>_<step> in ns.
 
 vsup vsup 0 {vdd}
 rsup vsup vdda 1
@@ -41,29 +42,29 @@ rs1 dlo vin1 100k
 cs1 vin1 0 0.5p
 x1 vin1 vc1 ibias1 vdda 0 vcbuf
 cl1 vc1 0 5p
-ie1 x1.t6 x1.fb dc 0 ac 0
-ii1 0 x1.fb dc 0 ac 0
+ie1 vc1 x1.t1 dc 0 ac 0
+ii1 0 x1.t1 dc 0 ac 0
 ib2 ibias2 0 1u
 rs2 dlo vin2 100k
 cs2 vin2 0 0.5p
 x2 vin2 vc2 ibias2 vdda 0 vcbuf
 cl2 vc2 0 25p
-ie2 x2.t6 x2.fb dc 0 ac 0
-ii2 0 x2.fb dc 0 ac 0
+ie2 vc2 x2.t1 dc 0 ac 0
+ii2 0 x2.t1 dc 0 ac 0
 ib3 ibias3 0 1u
 rs3 dlo vin3 100k
 cs3 vin3 0 0.5p
 x3 vin3 vc3 ibias3 vdda 0 vcbuf
 cl3 vc3 0 60p
-ie3 x3.t6 x3.fb dc 0 ac 0
-ii3 0 x3.fb dc 0 ac 0
+ie3 vc3 x3.t1 dc 0 ac 0
+ii3 0 x3.t1 dc 0 ac 0
 ib4 ibias4 0 1u
 rs4 dhi vin4 100k
 cs4 vin4 0 0.5p
 x4 vin4 vc4 ibias4 vdda 0 vcbuf
 cl4 vc4 0 5p
-ie4 x4.t6 x4.fb dc 0 ac 0
-ii4 0 x4.fb dc 0 ac 0
+ie4 vc4 x4.t1 dc 0 ac 0
+ii4 0 x4.t1 dc 0 ac 0
 * case 5 has a supply of its own, to read the cell's current at the top of its range
 vsup5 vsup5 0 {vdd}
 rsup5 vsup5 vdda5 1
@@ -73,23 +74,24 @@ rs5 dhi vin5 100k
 cs5 vin5 0 0.5p
 x5 vin5 vc5 ibias5 vdda5 0 vcbuf
 cl5 vc5 0 25p
-ie5 x5.t6 x5.fb dc 0 ac 0
-ii5 0 x5.fb dc 0 ac 0
+ie5 vc5 x5.t1 dc 0 ac 0
+ii5 0 x5.t1 dc 0 ac 0
 ib6 ibias6 0 1u
 rs6 dhi vin6 100k
 cs6 vin6 0 0.5p
 x6 vin6 vc6 ibias6 vdda 0 vcbuf
 cl6 vc6 0 60p
-ie6 x6.t6 x6.fb dc 0 ac 0
-ii6 0 x6.fb dc 0 ac 0
+ie6 vc6 x6.t1 dc 0 ac 0
+ii6 0 x6.t1 dc 0 ac 0
 
 * ---- settling cases: one DAC waveform into three loads
 * 0: mid (0.6125); 10u: up large to the top (0.725); 14u: down large (0.6125);
 * 18u: down large to the bottom (0.5); 22u: up large (0.6125); 26u: up 1 LSB;
-* 30u: down 1 LSB; 34u: to the top (not judged); 38u: down 1 LSB; 42u: up 1 LSB; end 46u.
+* 30u: down 1 LSB; 34u: to the top (not judged); 38u: down 1 LSB; 42u: up 1 LSB;
+* 46u: above the range (0.80 V, not judged); 50u: back to mid; end 54u.
 vstep dstep 0 pwl(0 0.6125 10u 0.6125 10.01u 0.725 14u 0.725 14.01u 0.6125 18u 0.6125 18.01u 0.5
 + 22u 0.5 22.01u 0.6125 26u 0.6125 26.01u 0.614258 30u 0.614258 30.01u 0.6125 34u 0.6125 34.01u 0.725
-+ 38u 0.725 38.01u 0.723242 42u 0.723242 42.01u 0.725 46u 0.725)
++ 38u 0.725 38.01u 0.723242 42u 0.723242 42.01u 0.725 46u 0.725 46.01u 0.80 50u 0.80 50.01u 0.6125 54u 0.6125)
 ib7 ibias7 0 1u
 rs7 dstep vin7 100k
 cs7 vin7 0 0.5p
@@ -109,12 +111,12 @@ cl9 vs60 0 60p
 .control
 * ---------------- stability
 op
-let g1 = 1/((v(x1.t6)-v(x1.fb))/@r.x1.xrt7.rbody[i])
-let g2 = 1/((v(x2.t6)-v(x2.fb))/@r.x2.xrt7.rbody[i])
-let g3 = 1/((v(x3.t6)-v(x3.fb))/@r.x3.xrt7.rbody[i])
-let g4 = 1/((v(x4.t6)-v(x4.fb))/@r.x4.xrt7.rbody[i])
-let g5 = 1/((v(x5.t6)-v(x5.fb))/@r.x5.xrt7.rbody[i])
-let g6 = 1/((v(x6.t6)-v(x6.fb))/@r.x6.xrt7.rbody[i])
+let g1 = 1/((v(vc1)-v(x1.t1))/@r.x1.xrt1.rbody[i])
+let g2 = 1/((v(vc2)-v(x2.t1))/@r.x2.xrt1.rbody[i])
+let g3 = 1/((v(vc3)-v(x3.t1))/@r.x3.xrt1.rbody[i])
+let g4 = 1/((v(vc4)-v(x4.t1))/@r.x4.xrt1.rbody[i])
+let g5 = 1/((v(vc5)-v(x5.t1))/@r.x5.xrt1.rbody[i])
+let g6 = 1/((v(vc6)-v(x6.t1))/@r.x6.xrt1.rbody[i])
 let vc_lo = v(vc2)
 let vc_hi = v(vc5)
 print vc_lo vc_hi
@@ -128,18 +130,18 @@ alter ie4 acmag = $&g4
 alter ie5 acmag = $&g5
 alter ie6 acmag = $&g6
 ac dec 50 10 1g
-let v11 = v(x1.fb) - 1
-let v12 = v(x2.fb) - 1
-let v13 = v(x3.fb) - 1
-let v14 = v(x4.fb) - 1
-let v15 = v(x5.fb) - 1
-let v16 = v(x6.fb) - 1
-let i11 = -(v(x1.t6) - v(x1.fb) + 1)*op1.g1
-let i12 = -(v(x2.t6) - v(x2.fb) + 1)*op1.g2
-let i13 = -(v(x3.t6) - v(x3.fb) + 1)*op1.g3
-let i14 = -(v(x4.t6) - v(x4.fb) + 1)*op1.g4
-let i15 = -(v(x5.t6) - v(x5.fb) + 1)*op1.g5
-let i16 = -(v(x6.t6) - v(x6.fb) + 1)*op1.g6
+let v11 = v(x1.t1) - 1
+let v12 = v(x2.t1) - 1
+let v13 = v(x3.t1) - 1
+let v14 = v(x4.t1) - 1
+let v15 = v(x5.t1) - 1
+let v16 = v(x6.t1) - 1
+let i11 = -(v(vc1) - v(x1.t1) + 1)*op1.g1
+let i12 = -(v(vc2) - v(x2.t1) + 1)*op1.g2
+let i13 = -(v(vc3) - v(x3.t1) + 1)*op1.g3
+let i14 = -(v(vc4) - v(x4.t1) + 1)*op1.g4
+let i15 = -(v(vc5) - v(x5.t1) + 1)*op1.g5
+let i16 = -(v(vc6) - v(x6.t1) + 1)*op1.g6
 alter ie1 acmag = 0
 alter ie2 acmag = 0
 alter ie3 acmag = 0
@@ -153,12 +155,12 @@ alter ii4 acmag = 1
 alter ii5 acmag = 1
 alter ii6 acmag = 1
 ac dec 50 10 1g
-let t1 = -1/(1-1/(2*(ac1.i11*v(x1.fb)-ac1.v11*(-((v(x1.t6)-v(x1.fb))*op1.g1+1)))-ac1.v11+((v(x1.t6)-v(x1.fb))*op1.g1+1)))
-let t2 = -1/(1-1/(2*(ac1.i12*v(x2.fb)-ac1.v12*(-((v(x2.t6)-v(x2.fb))*op1.g2+1)))-ac1.v12+((v(x2.t6)-v(x2.fb))*op1.g2+1)))
-let t3 = -1/(1-1/(2*(ac1.i13*v(x3.fb)-ac1.v13*(-((v(x3.t6)-v(x3.fb))*op1.g3+1)))-ac1.v13+((v(x3.t6)-v(x3.fb))*op1.g3+1)))
-let t4 = -1/(1-1/(2*(ac1.i14*v(x4.fb)-ac1.v14*(-((v(x4.t6)-v(x4.fb))*op1.g4+1)))-ac1.v14+((v(x4.t6)-v(x4.fb))*op1.g4+1)))
-let t5 = -1/(1-1/(2*(ac1.i15*v(x5.fb)-ac1.v15*(-((v(x5.t6)-v(x5.fb))*op1.g5+1)))-ac1.v15+((v(x5.t6)-v(x5.fb))*op1.g5+1)))
-let t6 = -1/(1-1/(2*(ac1.i16*v(x6.fb)-ac1.v16*(-((v(x6.t6)-v(x6.fb))*op1.g6+1)))-ac1.v16+((v(x6.t6)-v(x6.fb))*op1.g6+1)))
+let t1 = -1/(1-1/(2*(ac1.i11*v(x1.t1)-ac1.v11*(-((v(vc1)-v(x1.t1))*op1.g1+1)))-ac1.v11+((v(vc1)-v(x1.t1))*op1.g1+1)))
+let t2 = -1/(1-1/(2*(ac1.i12*v(x2.t1)-ac1.v12*(-((v(vc2)-v(x2.t1))*op1.g2+1)))-ac1.v12+((v(vc2)-v(x2.t1))*op1.g2+1)))
+let t3 = -1/(1-1/(2*(ac1.i13*v(x3.t1)-ac1.v13*(-((v(vc3)-v(x3.t1))*op1.g3+1)))-ac1.v13+((v(vc3)-v(x3.t1))*op1.g3+1)))
+let t4 = -1/(1-1/(2*(ac1.i14*v(x4.t1)-ac1.v14*(-((v(vc4)-v(x4.t1))*op1.g4+1)))-ac1.v14+((v(vc4)-v(x4.t1))*op1.g4+1)))
+let t5 = -1/(1-1/(2*(ac1.i15*v(x5.t1)-ac1.v15*(-((v(vc5)-v(x5.t1))*op1.g5+1)))-ac1.v15+((v(vc5)-v(x5.t1))*op1.g5+1)))
+let t6 = -1/(1-1/(2*(ac1.i16*v(x6.t1)-ac1.v16*(-((v(vc6)-v(x6.t1))*op1.g6+1)))-ac1.v16+((v(vc6)-v(x6.t1))*op1.g6+1)))
 let m1 = db(t1)
 let m2 = db(t2)
 let m3 = db(t3)
@@ -235,7 +237,7 @@ end
 print pm_deg
 
 * ---------------- settling
-tran 2n 46u 0 5n
+tran 2n 54u 0 5n
 meas tran f_5p_large_up_top avg v(vs5) from=13.8u to=14u
 let e_5p_large_up_top = abs(v(vs5) - f_5p_large_up_top)
 meas tran t_5p_large_up_top when e_5p_large_up_top=0.9m cross=last from=10u to=14u
@@ -276,6 +278,11 @@ let e_5p_lsb_up_top = abs(v(vs5) - f_5p_lsb_up_top)
 meas tran t_5p_lsb_up_top when e_5p_lsb_up_top=0.9m cross=last from=42u to=46u
 let settle_ns_5p_lsb_up_top = (t_5p_lsb_up_top - 42u)*1e9
 print settle_ns_5p_lsb_up_top
+meas tran f_5p_recover_mid avg v(vs5) from=53.8u to=54u
+let e_5p_recover_mid = abs(v(vs5) - f_5p_recover_mid)
+meas tran t_5p_recover_mid when e_5p_recover_mid=0.9m cross=last from=50u to=54u
+let settle_ns_5p_recover_mid = (t_5p_recover_mid - 50u)*1e9
+print settle_ns_5p_recover_mid
 meas tran f_25p_large_up_top avg v(vs25) from=13.8u to=14u
 let e_25p_large_up_top = abs(v(vs25) - f_25p_large_up_top)
 meas tran t_25p_large_up_top when e_25p_large_up_top=0.9m cross=last from=10u to=14u
@@ -316,6 +323,11 @@ let e_25p_lsb_up_top = abs(v(vs25) - f_25p_lsb_up_top)
 meas tran t_25p_lsb_up_top when e_25p_lsb_up_top=0.9m cross=last from=42u to=46u
 let settle_ns_25p_lsb_up_top = (t_25p_lsb_up_top - 42u)*1e9
 print settle_ns_25p_lsb_up_top
+meas tran f_25p_recover_mid avg v(vs25) from=53.8u to=54u
+let e_25p_recover_mid = abs(v(vs25) - f_25p_recover_mid)
+meas tran t_25p_recover_mid when e_25p_recover_mid=0.9m cross=last from=50u to=54u
+let settle_ns_25p_recover_mid = (t_25p_recover_mid - 50u)*1e9
+print settle_ns_25p_recover_mid
 meas tran f_60p_large_up_top avg v(vs60) from=13.8u to=14u
 let e_60p_large_up_top = abs(v(vs60) - f_60p_large_up_top)
 meas tran t_60p_large_up_top when e_60p_large_up_top=0.9m cross=last from=10u to=14u
@@ -356,4 +368,9 @@ let e_60p_lsb_up_top = abs(v(vs60) - f_60p_lsb_up_top)
 meas tran t_60p_lsb_up_top when e_60p_lsb_up_top=0.9m cross=last from=42u to=46u
 let settle_ns_60p_lsb_up_top = (t_60p_lsb_up_top - 42u)*1e9
 print settle_ns_60p_lsb_up_top
+meas tran f_60p_recover_mid avg v(vs60) from=53.8u to=54u
+let e_60p_recover_mid = abs(v(vs60) - f_60p_recover_mid)
+meas tran t_60p_recover_mid when e_60p_recover_mid=0.9m cross=last from=50u to=54u
+let settle_ns_60p_recover_mid = (t_60p_recover_mid - 50u)*1e9
+print settle_ns_60p_recover_mid
 .endc

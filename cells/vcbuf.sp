@@ -1,32 +1,22 @@
 * vcbuf: the Vc buffer of Ruftune, vout = 2 vin (DAC 0.500..0.725 V to vc 1.00..1.45 V)
-*
-* Its input offset is a pivot error that no calibration removes once the
-* temperature moves, so the first stage is sized for matching. A folded
-* cascode with its mirror at the bottom (NMOS, the better-matched type) and
-* bias-fed PMOS sources on top: only the small mirror sits in the signal
-* path, every other load device is as large as its matching needs.
-* Compensation goes from vout into the folding node f2 (through the cascode,
-* no right-half-plane zero); the gain divider has a lead capacitor across its
-* top leg to cancel the pole of m1's gate capacitance at fb.
-* Bodies: NMOS on vssa; PMOS on vdda, except the input pair (own n-well on cs).
-* Junctions: ad = as = 0.29 w, pd = ps = 2 (w + 0.29). Not for power-down.
 
 .subckt vcbuf vin vout ibias vdda vssa
 
-*---- bias
-* mib: the ibias diode, 1 uA; mb* and mt* are its copies (Vdsat about 0.1 V)
+*---- bias (not for power-down: with ibias cut, v1 and gso float)
+* mib: the ibias diode, 1 uA; mt* are its copies, mb* half copies (0.5 uA)
 xmib ibias ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* vbn: the output sink's unit, 2/4
-xmb1 vbn ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* vbn: the output sink's unit, 2/4 at 0.5 uA
+xmb1 vbn ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbn vbn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* vcn: a cascode replica at the cascodes' current density over a long
-* triode device; f1 and f2 sit near ycn (0.45..0.63 V over the corners)
-xmb2 vcn ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmcn1 vcn vcn ycn vssa sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* vcn: a cascode replica at the cascodes' current density over two long
+* triode devices; f1 and f2 sit near ycn (0.56..0.61 V at tt)
+xmb2 vcn ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmcn1 vcn vcn ycn vssa sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * w = 0.5: the ss model rejects 0.42/19 (negative pclm)
-xmcn2 ycn vcn vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=19 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmcn2 ycn vcn ycm vssa sky130_fd_pr__nfet_01v8 w=0.5 l=19 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmcn3 ycm vcn vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=19 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * vbs: the bias sinks' unit, 5.25/60 (three in series)
-xmb3 vbs ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmb3 vbs ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsb1 vbs vbs sb1 vssa sky130_fd_pr__nfet_01v8 w=5.25 l=20 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
 xmsb2 sb1 vbs sb2 vssa sky130_fd_pr__nfet_01v8 w=5.25 l=20 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
 xmsb3 sb2 vbs vssa vssa sky130_fd_pr__nfet_01v8 w=5.25 l=20 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
@@ -38,77 +28,93 @@ xmtd1 td1 vtp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=15 l=20 ad=4.35 as=4.35 pd
 xmtd2 td2 vtp td1 vdda sky130_fd_pr__pfet_01v8_lvt w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xmtd3 vtp vtp td2 vdda sky130_fd_pr__pfet_01v8_lvt w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
-*---- first stage
-* tail: 4 copies of mib, 4 uA
+*---- first stage: folded cascode, mirror at the bottom
+* tail: 5 copies of mib, 5 uA
 xmt1 cs ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmt2 cs ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmt3 cs ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmt4 cs ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* input pair: 240/5, 1200 um2 each (0.44 mV sigma for the pair), weak
-* inversion at 2 uA, gm 33..38 uS. Its 2.8 pF of gate is what limits it: the
-* DAC drives vin through 100 kohm or more, and larger devices cost loop phase
-* and settling there. m1 (gate fb) is the inverting input.
-xm1 f1 fb cs cs sky130_fd_pr__pfet_01v8_lvt w=240 l=5 nf=8 ad=69.6 as=69.6 pd=480.58 ps=480.58
-xm2 f2 vin cs cs sky130_fd_pr__pfet_01v8_lvt w=240 l=5 nf=8 ad=69.6 as=69.6 pd=480.58 ps=480.58
-cnw_cs cs vssa 0.5p $ estimate: the pair's n-well, about 4000 um2 to substrate
-* top sources: 4 units each, 60/60 (three in series, 3600 um2): bias-fed,
-* so their size costs no pole; 0.16 mV of offset
-xmp1a p1a vtp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xmp1b p1b vtp p1a vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xmp1c ml vtp p1b vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xmp2a p2a vtp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xmp2b p2b vtp p2a vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xmp2c v1 vtp p2b vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58
-* cascodes at 4 uA. mc2 carries the compensation current: 40/1, weak
-* inversion, gm about 95 uS keeps the loop through Cc damped at 5 pF.
+xmt5 cs ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* input pair: 200/5, 1000 um2 each, weak inversion (gm 43 uS at 2.5 uA).
+* Its offset is a pivot error that no calibration removes, and it is most of
+* vcbuf's (0.49 of 0.55 mV sigma by the kit's Avt). Larger devices miss the
+* settling budget: the DAC drives vin through 100 kohm, and m2's gate charge
+* to cs flows through it while cs follows a step.
+* m1 (gate fb) is the inverting input.
+xm1 f1 fb cs cs sky130_fd_pr__pfet_01v8_lvt w=200 l=5 nf=8 ad=58 as=58 pd=400.58 ps=400.58
+xm2 f2 vin cs cs sky130_fd_pr__pfet_01v8_lvt w=200 l=5 nf=8 ad=58 as=58 pd=400.58 ps=400.58
+cnw_cs cs vssa 0.5p $ estimate: the pair's n-well, about 3500 um2 to substrate
+* top sources: 6 units each, 90/60 (three in series), 4.1 uA: bias-fed,
+* so their size costs no pole
+xmp1a p1a vtp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=90 l=20 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xmp1b p1b vtp p1a vdda sky130_fd_pr__pfet_01v8_lvt w=90 l=20 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xmp1c ml vtp p1b vdda sky130_fd_pr__pfet_01v8_lvt w=90 l=20 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xmp2a p2a vtp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=90 l=20 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xmp2b p2b vtp p2a vdda sky130_fd_pr__pfet_01v8_lvt w=90 l=20 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xmp2c v1 vtp p2b vdda sky130_fd_pr__pfet_01v8_lvt w=90 l=20 ad=26.1 as=26.1 pd=180.58 ps=180.58
+* cascodes at 4.1 uA. mc2 carries the compensation current: 40/1, weak
+* inversion, gm about 98 uS keeps the loop through Cc damped at 5 pF.
 * mc1 only feeds the mirror: 10/1 keeps the mirror node ml light.
 xmc1 ml vcn f1 vssa sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmc2 v1 vcn f2 vssa sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* mirror: 2/20 at about 0.9 uA, its gate on ml. Small and at a low gm
-* (6 uS): 0.12 mV of offset with its pole near 2 MHz.
+* mirror: 2/20 at 2.4 uA, its gate on ml. Its quiescent current is the most
+* the first stage can pull out of Cc besides half the tail, so it sets the
+* downward slew (recovery from a code above the range); less current
+* lowers its offset share (0.17 mV) but slows that recovery past 2 us.
 xmn1 f1 ml vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn2 f2 ml vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* bias sinks: 5 units each, 26.25/60 (three in series): the rest of the
-* folded current (about 5.3 uA); 0.12 mV of offset
-xms1a f1 vbs s1a vssa sky130_fd_pr__nfet_01v8 w=26.25 l=20 ad=7.6125 as=7.6125 pd=53.08 ps=53.08
-xms1b s1a vbs s1b vssa sky130_fd_pr__nfet_01v8 w=26.25 l=20 ad=7.6125 as=7.6125 pd=53.08 ps=53.08
-xms1c s1b vbs vssa vssa sky130_fd_pr__nfet_01v8 w=26.25 l=20 ad=7.6125 as=7.6125 pd=53.08 ps=53.08
-xms2a f2 vbs s2a vssa sky130_fd_pr__nfet_01v8 w=26.25 l=20 ad=7.6125 as=7.6125 pd=53.08 ps=53.08
-xms2b s2a vbs s2b vssa sky130_fd_pr__nfet_01v8 w=26.25 l=20 ad=7.6125 as=7.6125 pd=53.08 ps=53.08
-xms2c s2b vbs vssa vssa sky130_fd_pr__nfet_01v8 w=26.25 l=20 ad=7.6125 as=7.6125 pd=53.08 ps=53.08
-cw_v1 v1 vssa 10f $ wire estimate: 50 um of met1 to the output device's gate
+* bias sinks: 6 units each, 31.5/60 (three in series), 4.2 uA
+xms1a f1 vbs s1a vssa sky130_fd_pr__nfet_01v8 w=31.5 l=20 ad=9.135 as=9.135 pd=63.58 ps=63.58
+xms1b s1a vbs s1b vssa sky130_fd_pr__nfet_01v8 w=31.5 l=20 ad=9.135 as=9.135 pd=63.58 ps=63.58
+xms1c s1b vbs vssa vssa sky130_fd_pr__nfet_01v8 w=31.5 l=20 ad=9.135 as=9.135 pd=63.58 ps=63.58
+xms2a f2 vbs s2a vssa sky130_fd_pr__nfet_01v8 w=31.5 l=20 ad=9.135 as=9.135 pd=63.58 ps=63.58
+xms2b s2a vbs s2b vssa sky130_fd_pr__nfet_01v8 w=31.5 l=20 ad=9.135 as=9.135 pd=63.58 ps=63.58
+xms2c s2b vbs vssa vssa sky130_fd_pr__nfet_01v8 w=31.5 l=20 ad=9.135 as=9.135 pd=63.58 ps=63.58
+cw_v1 v1 vssa 10f $ wire estimate: 50 um of met1 to the output devices' gates
 cw_ml ml vssa 10f $ wire estimate: 50 um of met1 across the mirror
 
 *---- second stage
-* mpo: 80/1, 15..20 uA: holds vout = 1.45 V with 0.17 V of Vsd at 1.62 V
+* mpo: 80/1, 14..19 uA: holds vout = 1.45 V with 0.17 V of Vsd at 1.62 V
 xmpo vout v1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-* mso: 8 units, about 10 uA; with the divider's 5..7.4 uA it slews 60 pF down
-* at 0.25..0.29 V/us
-xmso vout vbn vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* mso: 9/4, 3.9 uA at rest. Its gate follows v1 through 2 pF, so it pulls
+* hard while mpo lets go: a 60 pF load slews down at the divider's and
+* its own current.
+xmso vout gso vssa vssa sky130_fd_pr__nfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xcab1 v1 gso sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+xcab2 v1 gso sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+* gso's DC level is vbn, through three long lvt PMOS in triode (about
+* 150 Mohm, 0.3 ms with the 2 pF): long against a search step, so a trial
+* code above the range leaves gso where it was.
+xmab1 gso vssa ab1 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmab2 ab1 vssa ab2 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmab3 ab2 vssa vbn vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-*---- compensation: 4.4 pF of MIM from vout into f2 (loop crossover 0.45..0.7 MHz)
-xcc1 f2 vout sky130_fd_pr__cap_mim_m3_1 w=33.02 l=33.02
-xcc2 f2 vout sky130_fd_pr__cap_mim_m3_1 w=33.02 l=33.02
+*---- compensation: 5.2 pF of MIM from vout into f2 (loop crossover 0.48..0.69 MHz)
+xcc1 f2 vout sky130_fd_pr__cap_mim_m3_1 w=36.06 l=36.06
+xcc2 f2 vout sky130_fd_pr__cap_mim_m3_1 w=36.06 l=36.06
 
-*---- gain divider: 7 + 7 units of 4.2/181 (about 14.1 kohm, 760 um2 each,
-* 0.08 mV of offset). Its 99 kohm at fb leaves 49 kohm against m1's gate.
-* xcl: 1.4 pF across the top leg (from t1, so that every feedback path runs
-* through xrt1, where the loop bench breaks the loop) cancels that pole.
-xrt1 vout t1 vssa sky130_fd_pr__res_high_po w=4.2 l=181
-xrt2 t1 t2 vssa sky130_fd_pr__res_high_po w=4.2 l=181
-xrt3 t2 t3 vssa sky130_fd_pr__res_high_po w=4.2 l=181
-xrt4 t3 t4 vssa sky130_fd_pr__res_high_po w=4.2 l=181
-xrt5 t4 t5 vssa sky130_fd_pr__res_high_po w=4.2 l=181
-xrt6 t5 t6 vssa sky130_fd_pr__res_high_po w=4.2 l=181
-xrt7 t6 fb vssa sky130_fd_pr__res_high_po w=4.2 l=181
-xrb1 fb b1 vssa sky130_fd_pr__res_high_po w=4.2 l=181
-xrb2 b1 b2 vssa sky130_fd_pr__res_high_po w=4.2 l=181
-xrb3 b2 b3 vssa sky130_fd_pr__res_high_po w=4.2 l=181
-xrb4 b3 b4 vssa sky130_fd_pr__res_high_po w=4.2 l=181
-xrb5 b4 b5 vssa sky130_fd_pr__res_high_po w=4.2 l=181
-xrb6 b5 b6 vssa sky130_fd_pr__res_high_po w=4.2 l=181
-xrb7 b6 vssa vssa sky130_fd_pr__res_high_po w=4.2 l=181
-xcl fb t1 sky130_fd_pr__cap_mim_m3_1 w=26.31 l=26.31
+*---- gain divider: 7 + 7 units of 5.94/128 (about 7.1 kohm, 760 um2 each).
+* 99 kohm in all: with mso it is the buffer's pull-down, and its 25 kohm at
+* fb keeps the lead network's doublet (below) near 0.15 us.
+* xcl: 4 pF across the top leg, from t1 so that every feedback path runs
+* through xrt1, where the loop bench breaks the loop. It cancels the pole of
+* m1's gate at fb and adds lead near the crossover against the pole that
+* m2's gate makes with the DAC's 100 kohm.
+xrt1 vout t1 vssa sky130_fd_pr__res_high_po w=5.94 l=128
+xrt2 t1 t2 vssa sky130_fd_pr__res_high_po w=5.94 l=128
+xrt3 t2 t3 vssa sky130_fd_pr__res_high_po w=5.94 l=128
+xrt4 t3 t4 vssa sky130_fd_pr__res_high_po w=5.94 l=128
+xrt5 t4 t5 vssa sky130_fd_pr__res_high_po w=5.94 l=128
+xrt6 t5 t6 vssa sky130_fd_pr__res_high_po w=5.94 l=128
+xrt7 t6 fb vssa sky130_fd_pr__res_high_po w=5.94 l=128
+xrb1 fb b1 vssa sky130_fd_pr__res_high_po w=5.94 l=128
+xrb2 b1 b2 vssa sky130_fd_pr__res_high_po w=5.94 l=128
+xrb3 b2 b3 vssa sky130_fd_pr__res_high_po w=5.94 l=128
+xrb4 b3 b4 vssa sky130_fd_pr__res_high_po w=5.94 l=128
+xrb5 b4 b5 vssa sky130_fd_pr__res_high_po w=5.94 l=128
+xrb6 b5 b6 vssa sky130_fd_pr__res_high_po w=5.94 l=128
+xrb7 b6 vssa vssa sky130_fd_pr__res_high_po w=5.94 l=128
+xcl fb t1 sky130_fd_pr__cap_mim_m3_1 w=44.72 l=44.72
 cw_fb fb vssa 5f $ wire estimate: 25 um of met1 from the divider to m1
 cw_out vout vssa 20f $ wire estimate: 100 um of met2 to the cell's edge
 .ends vcbuf

@@ -28,6 +28,16 @@ xmtd1 td1 vtp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=15 l=20 ad=4.35 as=4.35 pd
 xmtd2 td2 vtp td1 vdda sky130_fd_pr__pfet_01v8_lvt w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xmtd3 vtp vtp td2 vdda sky130_fd_pr__pfet_01v8_lvt w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
+*---- start-up
+* vtp and vbs drive about 12000 and 4400 um2 of gate from 0.5 uA: alone they
+* take 40 us to settle after a supply step, longer than the pseudo-transient
+* that finds the whole IP's operating point. While the folding nodes sit high
+* (sinks and top sources still off), mkn charges vbs and mkt pulls vtp down.
+* In operation f1 is at 0.48..0.65 V: mkn is off, and mkt's leakage (up to
+* 0.15 uA hot) only trims the top sources' bias.
+xmkn vdda f1 vbs vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkt vtp f1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
 *---- first stage: folded cascode, mirror at the bottom
 * tail: 5 copies of mib, 5 uA
 xmt1 cs ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -82,14 +92,14 @@ xmpo vout v1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=1
 xmso vout gso vssa vssa sky130_fd_pr__nfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xcab1 v1 gso sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 xcab2 v1 gso sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
-* gso's DC level is vbn, through three long lvt PMOS in triode (about
-* 150 Mohm, 0.3 ms with the 2 pF): long against a search step, so a trial
-* code above the range leaves gso where it was.
-xmab1 gso vssa ab1 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmab2 ab1 vssa ab2 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmab3 ab2 vssa vbn vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* gso's DC level is vbn, through three long NMOS in triode (0.7..2.6 Mohm
+* over the corners, 1.5..6 us with the 2 pF): long against a search step's
+* slew, short enough to settle from a start within 10 us.
+xmab1 gso vdda ab1 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=19 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmab2 ab1 vdda ab2 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=19 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmab3 ab2 vdda vbn vssa sky130_fd_pr__nfet_01v8 w=0.5 l=19 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-*---- compensation: 5.2 pF of MIM from vout into f2 (loop crossover 0.48..0.69 MHz)
+*---- compensation: 5.2 pF of MIM from vout into f2 (loop crossover 0.47..0.67 MHz)
 xcc1 f2 vout sky130_fd_pr__cap_mim_m3_1 w=36.06 l=36.06
 xcc2 f2 vout sky130_fd_pr__cap_mim_m3_1 w=36.06 l=36.06
 

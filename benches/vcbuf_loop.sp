@@ -29,6 +29,13 @@
 * settling time is the last time |vout - final| > 0.9 mV (1/4 LSB at vc)
 * after the step, final being the mean of the last 0.2 us of the window.
 * Printed as settle_ns_<load>_<step> in ns.
+*
+* Start: one more copy (25 pF) has a supply and ibias of its own that step up
+* from zero at 10 ns in 1 us, with vin at mid-range from the start.
+* start_ns is the last time |vout - final| > 0.9 mV, final being the mean of
+* 9.8..10 us: the whole IP's decks find their operating point by a
+* pseudo-transient of about 10 us, which a slow bias line inside vcbuf would
+* leave unsettled.
 
 vsup vsup 0 {vdd}
 rsup vsup vdda 1
@@ -107,6 +114,15 @@ rs9 dstep vin9 100k
 cs9 vin9 0 0.5p
 x9 vin9 vs60 ibias9 vdda 0 vcbuf
 cl9 vs60 0 60p
+
+* ---- start case
+vsup10 vsup10 0 pwl(0 0 10n 0 1.01u {vdd})
+rsup10 vsup10 vdda10 1
+ib10 ibias10 0 pwl(0 0 10n 0 1.01u 1u)
+rs10 dstep vin10 100k
+cs10 vin10 0 0.5p
+x10 vin10 vst ibias10 vdda10 0 vcbuf
+cl10 vst 0 25p
 
 .control
 * ---------------- stability
@@ -238,6 +254,11 @@ print pm_deg
 
 * ---------------- settling
 tran 2n 54u 0 5n
+meas tran f_start avg v(vst) from=9.8u to=10u
+let e_start = abs(v(vst) - f_start)
+meas tran t_start when e_start=0.9m cross=last from=0 to=10u
+let start_ns = t_start*1e9
+print start_ns
 meas tran f_5p_large_up_top avg v(vs5) from=13.8u to=14u
 let e_5p_large_up_top = abs(v(vs5) - f_5p_large_up_top)
 meas tran t_5p_large_up_top when e_5p_large_up_top=0.9m cross=last from=10u to=14u

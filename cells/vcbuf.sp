@@ -8,8 +8,8 @@ xmib ibias ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 p
 * vbn: the output sink's unit, 2/4 at 0.5 uA
 xmb1 vbn ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbn vbn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* vcn: a cascode replica at the cascodes' current density over two long
-* triode devices; f1 and f2 sit near ycn (0.56..0.61 V at tt)
+* vcn: mcn1's Vgs over two long triode devices; f1 and f2 sit near ycn
+* (0.48..0.65 V over the corners)
 xmb2 vcn ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmcn1 vcn vcn ycn vssa sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * w = 0.5: the ss model rejects 0.42/19 (negative pclm)

@@ -33,10 +33,12 @@ xmtd3 vtp vtp td2 vdda sky130_fd_pr__pfet_01v8_lvt w=15 l=20 ad=4.35 as=4.35 pd=
 * take 40 us to settle after a supply step, longer than the pseudo-transient
 * that finds the whole IP's operating point. While the folding nodes sit high
 * (sinks and top sources still off), mkn charges vbs and mkt pulls vtp down.
-* In operation f1 is at 0.48..0.65 V: mkn is off, and mkt's leakage (up to
-* 0.15 uA hot) only trims the top sources' bias.
+* In operation f1 is at 0.48..0.65 V: mkn is off, and mkt's leakage (under
+* 0.1 uA hot) only trims the top sources' bias. mkt is 0.5/8 rather than
+* 0.5/4: the stronger one left the clocked supply-rejection deck at tt with
+* no transient operating point.
 xmkn vdda f1 vbs vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmkt vtp f1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmkt vtp f1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 *---- first stage: folded cascode, mirror at the bottom
 * tail: 5 copies of mib, 5 uA

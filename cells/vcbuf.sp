@@ -1,115 +1,132 @@
-* vcbuf: the Vc buffer of Ruftune. vout = 2 vin: the DAC's 0.500..0.725 V
-* becomes the rcells' common gate voltage vc, 1.00..1.45 V.
-*
-* Two-stage Miller op-amp in a non-inverting gain of 2:
-* - first stage: pfet_01v8_lvt input pair (its own n-well on the tail node,
-*   so that no body effect eats the headroom at 0.725 V in, 1.62 V supply),
-*   folded into NMOS cascodes over a PMOS mirror. The fold puts the first
-*   stage's output v1 near vdda - Vsg, where the PMOS output gate sits; a
-*   plain NMOS mirror load would sit near vssa + Vgs.
-* - second stage: common-source PMOS mpo with an NMOS sink mso.
-* - Miller capacitor from vout into the folding node f2 (the source of the
-*   cascode mc2): the compensating current reaches v1 through the cascode, so
-*   there is no right-half-plane zero and the second pole sits near
-*   Cc gm2 / (C1 CL) rather than gm2 / CL. This holds the loop from 5 to 60 pF
-*   of load with a crossover of 0.9..1.5 MHz over the corners.
-* - gain 2 from a matched res_high_po divider, 7 + 7 equal units
-*   (interleaved in layout, as one common-centroid row).
-*
-* vin is a gate: no DC load on the DAC string (100 kohm switch tree).
-* ibias: gate-drain of the diode mib, sunk by bias (1.0 uA nominal), at
-* vdda - 0.53..0.71 V.
-*
-* Figures (benches/vcbuf_loop.sp, schematic, ibias 1.0 uA, tt / ss_hot /
-* ss_cold / ff_cold): loop phase margin at least 64.1 / 67.7 / 71.5 / 59.6
-* deg over 5, 25, 60 pF and vin 0.5, 0.725 V; settling to 0.9 mV within 1.3 us of the
-* largest step (0.225 V at vc; 0.82 us at 25 pF) and 0.29 us of 1 LSB; supply
-* current 32 / 32 / 33 / 33 uA at the top of the range (output stage 19.5 uA,
-* divider 3.5 uA, ibias 1 uA included), 40 uA allowed.
-* DC loop gain 51..66 dB: vout = 2 vin + 1.4..2.1 mV (systematic offset and
-* gain error, inside the calibration, which finds vc whatever they are).
-* Mismatch (tt_mm, 4 seeds): vout moves by about 12 mV (sigma) at either end
-* of the range. The search absorbs it too, but it spends about 3 codes of
-* the search's spare range per sigma.
-*
-* Not for power-down: with ibias cut, v1 floats and vout is undefined (it is
-* never cut in Ruftune while the filter runs).
-*
-* Bodies: NMOS on vssa; PMOS on vdda, except the input pair (on cs).
-* Junctions: 0.29 um of diffusion each side (ad = as = 0.29 w,
-* pd = ps = 2 (w + 0.29)). res_high_po units: w = 0.35 um, l = 29 um, about
-* 29.9 kohm each. MIM: sky130_fd_pr__cap_mim_m3_1, bottom plate (c1) on vout.
+* vcbuf: the Vc buffer of Ruftune, vout = 2 vin (DAC 0.500..0.725 V to vc 1.00..1.45 V)
 
 .subckt vcbuf vin vout ibias vdda vssa
 
-*---- bias: every PMOS source is a copy of mib (8/2, 1 uA)
-* mib: W/L = 4 keeps Vsg (and so the ibias pin) at vdda - 0.53..0.71 V and
-* the copies' Vdsat near 0.1 V.
+*---- bias (not for power-down: with ibias cut, v1 and gso float)
+* mib: the ibias diode, 1 uA; mt* are its copies, mb* half copies (0.5 uA)
 xmib ibias ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* mt1/mt2: tail, 2 x 1 uA; keeps 0.33 V of Vsd at ss_cold, 0.725 V in, 1.62 V.
+* vbn: the output sink's unit, 2/4 at 0.5 uA
+xmb1 vbn ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbn vbn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* vcn: mcn1's Vgs over two long triode devices; f1 and f2 sit near ycn
+* (0.48..0.65 V over the corners)
+xmb2 vcn ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmcn1 vcn vcn ycn vssa sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* w = 0.5: the ss model rejects 0.42/19 (negative pclm)
+xmcn2 ycn vcn ycm vssa sky130_fd_pr__nfet_01v8 w=0.5 l=19 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmcn3 ycm vcn vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=19 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* vbs: the bias sinks' unit, 5.25/60 (three in series)
+xmb3 vbs ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsb1 vbs vbs sb1 vssa sky130_fd_pr__nfet_01v8 w=5.25 l=20 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
+xmsb2 sb1 vbs sb2 vssa sky130_fd_pr__nfet_01v8 w=5.25 l=20 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
+xmsb3 sb2 vbs vssa vssa sky130_fd_pr__nfet_01v8 w=5.25 l=20 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
+* vtp: the top sources' unit, lvt 15/60 (three in series), fed by a vbs unit
+xmnt1 vtp vbs nt1 vssa sky130_fd_pr__nfet_01v8 w=5.25 l=20 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
+xmnt2 nt1 vbs nt2 vssa sky130_fd_pr__nfet_01v8 w=5.25 l=20 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
+xmnt3 nt2 vbs vssa vssa sky130_fd_pr__nfet_01v8 w=5.25 l=20 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
+xmtd1 td1 vtp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xmtd2 td2 vtp td1 vdda sky130_fd_pr__pfet_01v8_lvt w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xmtd3 vtp vtp td2 vdda sky130_fd_pr__pfet_01v8_lvt w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58
+
+*---- start-up
+* vtp and vbs drive about 12000 and 4400 um2 of gate from 0.5 uA: alone they
+* take 40 us to settle after a supply step, longer than the pseudo-transient
+* that finds the whole IP's operating point. While the folding nodes sit high
+* (sinks and top sources still off), mkn charges vbs and mkt pulls vtp down.
+* In operation f1 is at 0.48..0.65 V: mkn is off, and mkt's leakage (under
+* 0.1 uA hot) only trims the top sources' bias. mkt is 0.5/8 rather than
+* 0.5/4: the stronger one left the clocked supply-rejection deck at tt with
+* no transient operating point.
+xmkn vdda f1 vbs vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkt vtp f1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+*---- first stage: folded cascode, mirror at the bottom
+* tail: 5 copies of mib, 5 uA
 xmt1 cs ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmt2 cs ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* mb1/mbn: 1 uA into the NMOS diode that sets vbn for the sinks.
-xmb1 vbn ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* mbn: 2/4, the NMOS unit: the folding sinks are 4 units, the output sink 12.
-xmbn vbn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* mb2/mcn1/mcn2: 1 uA sets vcn = Vgs(mcn1) + Vds(mcn2, triode): the folding
-* nodes f1/f2 sit at 0.19..0.26 V, above the sinks' Vdsat (0.12..0.16 V).
-xmb2 vcn ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmcn1 vcn vcn ycn vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmcn2 ycn vcn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-*---- first stage
-* m1 (gate fb, the inverting input) and m2 (gate vin): 32/1 at 1 uA, near weak
-* inversion (gm 17 uS, gm/Id 17); their offset is inside the calibration.
-xm1 f1 fb cs cs sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xm2 f2 vin cs cs sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* mn1/mn2: folding sinks, 4 units, 4.9 uA: 1 uA of the pair plus 3.9 uA up
-* the cascodes. The 3.9 uA give the cascodes gm 70..90 uS, which keeps the
-* compensation's inner loop (vout -> Cc -> f2 -> v1 -> vout) well damped at a
-* 5 pF load.
-xmn1 f1 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn2 f2 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* mc1/mc2: NMOS cascodes, 8/1 for a low Vgs and a small f-node capacitance.
-xmc1 ml vcn f1 vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmc2 v1 vcn f2 vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* mp1/mp2: PMOS mirror load, 24/4: L = 4 for the first stage's gain.
-xmp1 ml ml vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmp2 v1 ml vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
-cw_v1 v1 vssa 10f $ wire estimate: 50 um of met1 to the output device's gate
+xmt3 cs ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt4 cs ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt5 cs ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* input pair: 200/5, 1000 um2 each, weak inversion (gm 43 uS at 2.5 uA).
+* Its offset is a pivot error that no calibration removes, and it is most of
+* vcbuf's (0.49 of 0.55 mV sigma by the kit's Avt). Larger devices miss the
+* settling budget: the DAC drives vin through 100 kohm, and m2's gate charge
+* to cs flows through it while cs follows a step.
+* m1 (gate fb) is the inverting input.
+xm1 f1 fb cs cs sky130_fd_pr__pfet_01v8_lvt w=200 l=5 nf=8 ad=58 as=58 pd=400.58 ps=400.58
+xm2 f2 vin cs cs sky130_fd_pr__pfet_01v8_lvt w=200 l=5 nf=8 ad=58 as=58 pd=400.58 ps=400.58
+cnw_cs cs vssa 0.5p $ estimate: the pair's n-well, about 3500 um2 to substrate
+* top sources: 6 units each, 90/60 (three in series), 4.1 uA: bias-fed,
+* so their size costs no pole
+xmp1a p1a vtp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=90 l=20 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xmp1b p1b vtp p1a vdda sky130_fd_pr__pfet_01v8_lvt w=90 l=20 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xmp1c ml vtp p1b vdda sky130_fd_pr__pfet_01v8_lvt w=90 l=20 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xmp2a p2a vtp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=90 l=20 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xmp2b p2b vtp p2a vdda sky130_fd_pr__pfet_01v8_lvt w=90 l=20 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xmp2c v1 vtp p2b vdda sky130_fd_pr__pfet_01v8_lvt w=90 l=20 ad=26.1 as=26.1 pd=180.58 ps=180.58
+* cascodes at 4.1 uA. mc2 carries the compensation current: 40/1, weak
+* inversion, gm about 98 uS keeps the loop through Cc damped at 5 pF.
+* mc1 only feeds the mirror: 10/1 keeps the mirror node ml light.
+xmc1 ml vcn f1 vssa sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmc2 v1 vcn f2 vssa sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* mirror: 2/20 at 2.4 uA, its gate on ml. Its quiescent current is the most
+* the first stage can pull out of Cc besides half the tail, so it sets the
+* downward slew (recovery from a code above the range); less current
+* lowers its offset share (0.17 mV) but slows that recovery past 2 us.
+xmn1 f1 ml vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn2 f2 ml vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bias sinks: 6 units each, 31.5/60 (three in series), 4.2 uA
+xms1a f1 vbs s1a vssa sky130_fd_pr__nfet_01v8 w=31.5 l=20 ad=9.135 as=9.135 pd=63.58 ps=63.58
+xms1b s1a vbs s1b vssa sky130_fd_pr__nfet_01v8 w=31.5 l=20 ad=9.135 as=9.135 pd=63.58 ps=63.58
+xms1c s1b vbs vssa vssa sky130_fd_pr__nfet_01v8 w=31.5 l=20 ad=9.135 as=9.135 pd=63.58 ps=63.58
+xms2a f2 vbs s2a vssa sky130_fd_pr__nfet_01v8 w=31.5 l=20 ad=9.135 as=9.135 pd=63.58 ps=63.58
+xms2b s2a vbs s2b vssa sky130_fd_pr__nfet_01v8 w=31.5 l=20 ad=9.135 as=9.135 pd=63.58 ps=63.58
+xms2c s2b vbs vssa vssa sky130_fd_pr__nfet_01v8 w=31.5 l=20 ad=9.135 as=9.135 pd=63.58 ps=63.58
+cw_v1 v1 vssa 10f $ wire estimate: 50 um of met1 to the output devices' gates
+cw_ml ml vssa 10f $ wire estimate: 50 um of met1 across the mirror
 
 *---- second stage
-* mpo: 80/1 at 19.5 uA, gm 0.23..0.31 mS, Vdsat 0.09..0.12 V: it still holds
-* vout = 1.45 V with 0.17 V of Vsd at 1.62 V.
+* mpo: 80/1, 14..19 uA: holds vout = 1.45 V with 0.17 V of Vsd at 1.62 V
 xmpo vout v1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-* mso: 12 units, 16 uA: with the divider's 3.5 uA it slews 60 pF down at
-* 0.33 V/us (0.225 V in 0.7 us). 15 units settle 0.15 us sooner but take the
-* cell past 40 uA where the bias runs high (1.15 uA at ff_cold).
-xmso vout vbn vssa vssa sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* mso: 9/4, 3.9 uA at rest. Its gate follows v1 through 2 pF, so it pulls
+* hard while mpo lets go: a 60 pF load slews down at the divider's and
+* its own current.
+xmso vout gso vssa vssa sky130_fd_pr__nfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xcab1 v1 gso sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+xcab2 v1 gso sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+* gso's DC level is vbn, through three long NMOS in triode (0.7..2.6 Mohm
+* over the corners, 1.5..6 us with the 2 pF): long against a search step's
+* slew, short enough to settle from a start within 10 us.
+xmab1 gso vdda ab1 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=19 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmab2 ab1 vdda ab2 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=19 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmab3 ab2 vdda vbn vssa sky130_fd_pr__nfet_01v8 w=0.5 l=19 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-*---- compensation: Cc = 2 x 17 x 17 um of MIM, 1.16 pF, vout into f2.
-* Sets the first stage's unity gain at gm1 / (2 pi Cc) = 2.4 MHz (loop
-* crossover 1.1..1.2 MHz at tt with the divider's 1/2).
-xcc1 f2 vout sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-xcc2 f2 vout sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+*---- compensation: 5.2 pF of MIM from vout into f2 (loop crossover 0.47..0.67 MHz)
+xcc1 f2 vout sky130_fd_pr__cap_mim_m3_1 w=36.06 l=36.06
+xcc2 f2 vout sky130_fd_pr__cap_mim_m3_1 w=36.06 l=36.06
 
-*---- gain divider: 7 + 7 units, 209 kohm a leg. 418 kohm in all keeps its
-* current at 3.5 uA at 1.45 V; its 105 kohm at fb against m1's gate
-* (0.2 pF) puts a pole above 7 MHz. The loop bench breaks the loop in xrt7.
-xrt1 vout t1 vssa sky130_fd_pr__res_high_po w=0.35 l=29
-xrt2 t1 t2 vssa sky130_fd_pr__res_high_po w=0.35 l=29
-xrt3 t2 t3 vssa sky130_fd_pr__res_high_po w=0.35 l=29
-xrt4 t3 t4 vssa sky130_fd_pr__res_high_po w=0.35 l=29
-xrt5 t4 t5 vssa sky130_fd_pr__res_high_po w=0.35 l=29
-xrt6 t5 t6 vssa sky130_fd_pr__res_high_po w=0.35 l=29
-xrt7 t6 fb vssa sky130_fd_pr__res_high_po w=0.35 l=29
-xrb1 fb b1 vssa sky130_fd_pr__res_high_po w=0.35 l=29
-xrb2 b1 b2 vssa sky130_fd_pr__res_high_po w=0.35 l=29
-xrb3 b2 b3 vssa sky130_fd_pr__res_high_po w=0.35 l=29
-xrb4 b3 b4 vssa sky130_fd_pr__res_high_po w=0.35 l=29
-xrb5 b4 b5 vssa sky130_fd_pr__res_high_po w=0.35 l=29
-xrb6 b5 b6 vssa sky130_fd_pr__res_high_po w=0.35 l=29
-xrb7 b6 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=29
+*---- gain divider: 7 + 7 units of 5.94/128 (about 7.1 kohm, 760 um2 each).
+* 99 kohm in all: with mso it is the buffer's pull-down, and its 25 kohm at
+* fb keeps the lead network's doublet (below) near 0.15 us.
+* xcl: 4 pF across the top leg, from t1 so that every feedback path runs
+* through xrt1, where the loop bench breaks the loop. It cancels the pole of
+* m1's gate at fb and adds lead near the crossover against the pole that
+* m2's gate makes with the DAC's 100 kohm.
+xrt1 vout t1 vssa sky130_fd_pr__res_high_po w=5.94 l=128
+xrt2 t1 t2 vssa sky130_fd_pr__res_high_po w=5.94 l=128
+xrt3 t2 t3 vssa sky130_fd_pr__res_high_po w=5.94 l=128
+xrt4 t3 t4 vssa sky130_fd_pr__res_high_po w=5.94 l=128
+xrt5 t4 t5 vssa sky130_fd_pr__res_high_po w=5.94 l=128
+xrt6 t5 t6 vssa sky130_fd_pr__res_high_po w=5.94 l=128
+xrt7 t6 fb vssa sky130_fd_pr__res_high_po w=5.94 l=128
+xrb1 fb b1 vssa sky130_fd_pr__res_high_po w=5.94 l=128
+xrb2 b1 b2 vssa sky130_fd_pr__res_high_po w=5.94 l=128
+xrb3 b2 b3 vssa sky130_fd_pr__res_high_po w=5.94 l=128
+xrb4 b3 b4 vssa sky130_fd_pr__res_high_po w=5.94 l=128
+xrb5 b4 b5 vssa sky130_fd_pr__res_high_po w=5.94 l=128
+xrb6 b5 b6 vssa sky130_fd_pr__res_high_po w=5.94 l=128
+xrb7 b6 vssa vssa sky130_fd_pr__res_high_po w=5.94 l=128
+xcl fb t1 sky130_fd_pr__cap_mim_m3_1 w=44.72 l=44.72
 cw_fb fb vssa 5f $ wire estimate: 25 um of met1 from the divider to m1
 cw_out vout vssa 20f $ wire estimate: 100 um of met2 to the cell's edge
 .ends vcbuf

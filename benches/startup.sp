@@ -4,7 +4,7 @@
 * diode-connected pfet_01v8_lvt to vdda through an ammeter (vm*), as the
 * blocks have it: the OTA and replica lines from the OTA's 4/20 with 21 pF
 * across it (cg*: the gates of the OTA's mirrors, 2545 um2 at 8.5 fF/um2), the
-* vcbuf line from vcbuf's 8/2 with 0.7 pF (80 um2 of its mirror gates);
+* vcbuf line from vcbuf's 8/2 with 1.0 pF (120 um2 of its mirror gates);
 * bias_ok drives one sky130_fd_sc_hd__buf_1.
 *   ramp copy (r): vdda rises 0 -> {vdd} in 10 ms through 1 ohm, holds to
 *     11 ms, falls to 1.3 V by 13 ms (the falling threshold) and rises to
@@ -50,7 +50,7 @@ xlr6 ir6 ir6 lr6 lr6 sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.5
 cgr6 ir6 lr6 21p
 vmr7 vddr lr7 0
 xlr7 ir7 ir7 lr7 lr7 sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-cgr7 ir7 lr7 0.7p
+cgr7 ir7 lr7 1.0p
 xbr okr 0 0 vddr vddr okbr sky130_fd_sc_hd__buf_1
 cbr okbr 0 5f
 
@@ -77,7 +77,7 @@ xls6 is6 is6 ls6 ls6 sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.5
 cgs6 is6 ls6 21p
 vms7 vdds ls7 0
 xls7 is7 is7 ls7 ls7 sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-cgs7 is7 ls7 0.7p
+cgs7 is7 ls7 1.0p
 xbs oks 0 0 vdds vdds okbs sky130_fd_sc_hd__buf_1
 cbs okbs 0 5f
 
@@ -104,7 +104,7 @@ xld6 id6 id6 ld6 ld6 sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.5
 cgd6 id6 ld6 21p
 vmd7 vddd ld7 0
 xld7 id7 id7 ld7 ld7 sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-cgd7 id7 ld7 0.7p
+cgd7 id7 ld7 1.0p
 xbd okd 0 0 vddd vddd okbd sky130_fd_sc_hd__buf_1
 cbd okbd 0 5f
 * the zero-current state: PMOS gates at vdda, NMOS gates at vssa, released at t = 0

@@ -6,7 +6,9 @@
 # differential output is fitted over that period with a slow drift removed.
 # The same deck with the clock held low throughout gives the still figure
 # beside it. Figures: psrr_1k_clk_db, psrr_1k_still_db, code.
-# About an hour a draw: a recorded run (make psrr-clocked), no row.
+# About an hour a draw: a recorded run (make psrr-clocked), no row. The deck
+# keeps only the outputs: with every node kept, one draw's clocked deck grew
+# to 5 GB.
 source [file join [file dirname [file dirname [file normalize [info script]]]] scripts bench.tcl]
 
 set code [dict get [bench::calibrate] code]
@@ -19,6 +21,7 @@ set t_end 5e-3
 foreach {name clock} [list clk [list clk running clk_start $t_on] still {clk low}] {
     set tran [join [list ".param lf_code=$code" \
         ".options method=gear klu rshunt=1e12 itl1=500 reltol=1e-5 vntol=1e-8 abstol=1e-13 [bench::op_path]" \
+        ".save v(outp) v(outn)" \
         ".control" \
         "tran 1u [format %g $t_end] 0 2u" \
         "let vo = v(outp) - v(outn)" \

@@ -67,7 +67,7 @@ xrxbias bias_pad vssa vssa vdda vdda bias_ok_i sky130_fd_sc_hd__buf_1
 
 * ---- the logic
 xlogic gclk rst_n_i bias_ok_i cmp_i clk_en code0 code1 code2 code3 code4
-+ code5 code6 half rep_en rep_pre rep_run rep_chop cmp_en cmp_clk cal_done
++ code5 code6 half rep_en rep_pre rep_run cmp_en cmp_clk cal_done
 + cal_err vdda vssa ruftune_logic
 
 * ---- buf_1 drivers on the outputs, 5 fF each (status register input or
@@ -83,7 +83,6 @@ xdrh half vssa vssa vdda vdda half_o sky130_fd_sc_hd__buf_1
 xdren rep_en vssa vssa vdda vdda rep_en_o sky130_fd_sc_hd__buf_1
 xdrpre rep_pre vssa vssa vdda vdda rep_pre_o sky130_fd_sc_hd__buf_1
 xdrrun rep_run vssa vssa vdda vdda rep_run_o sky130_fd_sc_hd__buf_1
-xdrchop rep_chop vssa vssa vdda vdda rep_chop_o sky130_fd_sc_hd__buf_1
 xdrcen cmp_en vssa vssa vdda vdda cmp_en_o sky130_fd_sc_hd__buf_1
 xdrcclk cmp_clk vssa vssa vdda vdda cmp_clk_o sky130_fd_sc_hd__buf_1
 xdrdone cal_done vssa vssa vdda vdda cal_done_o sky130_fd_sc_hd__buf_1
@@ -99,7 +98,6 @@ clh half_o vssa 5f
 clen rep_en_o vssa 5f
 clpre rep_pre_o vssa 5f
 clrun rep_run_o vssa 5f
-clchop rep_chop_o vssa 5f
 clcen cmp_en_o vssa 5f
 clcclk cmp_clk_o vssa 5f
 cldone cal_done_o vssa 5f

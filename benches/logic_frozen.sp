@@ -7,7 +7,7 @@
 .param lf_code=64 lf_err=0
 .func lf_bit(c, i) {floor(c / 2**i) - 2 * floor(c / 2**(i + 1))}
 .subckt ruftune_logic gclk rst_n bias_ok cmp clk_en code0 code1 code2 code3 code4 code5 code6
-+ half rep_en rep_pre rep_run rep_chop cmp_en cmp_clk cal_done cal_err vdda vssa
++ half rep_en rep_pre rep_run cmp_en cmp_clk cal_done cal_err vdda vssa
 vce clk_en vssa 0
 vc0 code0 vssa {vdd * lf_bit(lf_code, 0)}
 vc1 code1 vssa {vdd * lf_bit(lf_code, 1)}
@@ -20,7 +20,6 @@ vhalf half vssa 0
 vren rep_en vssa 0
 vpre rep_pre vssa 0
 vrun rep_run vssa 0
-vchop rep_chop vssa 0
 vcen cmp_en vssa 0
 vcclk cmp_clk vssa 0
 vdone cal_done vssa {vdd}

@@ -23,29 +23,29 @@
 * One threshold (in_low = in_high = vdd/2) so an input never passes through an
 * unknown state: in Verilog 0->x->1 is two posedges, which would clock twice.
 .subckt ruftune_logic gclk rst_n bias_ok cmp clk_en code0 code1 code2 code3
-+ code4 code5 code6 half rep_en rep_pre rep_run rep_chop cmp_en cmp_clk
++ code4 code5 code6 half rep_en rep_pre rep_run cmp_en cmp_clk
 + cal_done cal_err vdda vssa
 
 * analog -> digital, referred to vssa
 ain [%vd(gclk vssa) %vd(rst_n vssa) %vd(bias_ok vssa) %vd(cmp vssa)]
 + [d_gclk d_rst_n d_bias_ok d_cmp] ruftune_logic_in
 
-* the logic: one input vector din[3:0], one output vector dout[16:0], both
+* the logic: one input vector din[3:0], one output vector dout[15:0], both
 * listed MSB first (see rtl/ruftune_cosim.sv)
 alogic [d_gclk d_rst_n d_bias_ok d_cmp]
 + [d_clk_en d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
-+ d_half d_rep_en d_rep_pre d_rep_run d_rep_chop d_cmp_en d_cmp_clk
++ d_half d_rep_en d_rep_pre d_rep_run d_cmp_en d_cmp_clk
 + d_cal_done d_cal_err] ruftune_logic_vl
 
 * digital -> analog, referred to vssa
 aout [d_clk_en d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6
-+ d_half d_rep_en d_rep_pre d_rep_run d_rep_chop d_cmp_en d_cmp_clk
++ d_half d_rep_en d_rep_pre d_rep_run d_cmp_en d_cmp_clk
 + d_cal_done d_cal_err]
 + [%vd(clk_en vssa) %vd(code0 vssa) %vd(code1 vssa) %vd(code2 vssa)
 + %vd(code3 vssa) %vd(code4 vssa) %vd(code5 vssa) %vd(code6 vssa)
 + %vd(half vssa) %vd(rep_en vssa) %vd(rep_pre vssa) %vd(rep_run vssa)
-+ %vd(rep_chop vssa) %vd(cmp_en vssa) %vd(cmp_clk vssa) %vd(cal_done vssa)
-+ %vd(cal_err vssa)] ruftune_logic_out
++ %vd(cmp_en vssa) %vd(cmp_clk vssa) %vd(cal_done vssa) %vd(cal_err vssa)]
++ ruftune_logic_out
 
 .model ruftune_logic_in adc_bridge in_low={vdd/2} in_high={vdd/2}
 + rise_delay=0.1n fall_delay=0.1n

@@ -29,7 +29,7 @@ xrok bias_ok_a vssa vssa vdda vdda bias_ok_i sky130_fd_sc_hd__buf_1
 xrcmp cq vssa vssa vdda vdda cmp_i sky130_fd_sc_hd__buf_1
 * ---- the logic
 xlogic gclk rst_i bias_ok_i cmp_i l_clk_en l_c0 l_c1 l_c2 l_c3 l_c4 l_c5 l_c6 l_half
-+ l_ren l_pre l_run l_chop l_cen l_cclk l_done l_err vdda vssa ruftune_logic
++ l_ren l_pre l_run l_cen l_cclk l_done l_err vdda vssa ruftune_logic
 * ---- drivers: the kit's cells after the logic; two inverters give both senses
 xdc0b l_c0 vssa vssa vdda vdda c0b sky130_fd_sc_hd__inv_1
 xdc0 c0b vssa vssa vdda vdda c0 sky130_fd_sc_hd__inv_1
@@ -57,7 +57,6 @@ xdh halfb vssa vssa vdda vdda half sky130_fd_sc_hd__inv_1
 xdrb l_ren vssa vssa vdda vdda renb sky130_fd_sc_hd__inv_1
 xdp l_pre vssa vssa vdda vdda pre sky130_fd_sc_hd__buf_1
 xdu l_run vssa vssa vdda vdda run sky130_fd_sc_hd__buf_1
-* l_chop, the logic's optional chopping, is left unused: the replica auto-zeroes.
 xde l_cen vssa vssa vdda vdda cen sky130_fd_sc_hd__buf_1
 xdq l_cclk vssa vssa vdda vdda cclk sky130_fd_sc_hd__buf_1
 xpd l_done vssa vssa vdda vdda cal_done sky130_fd_sc_hd__buf_1

@@ -6,8 +6,8 @@
 // the order of the bits below, MSB first:
 //
 //   din  [3:0]  = {gclk, rst_n, bias_ok, cmp}
-//   dout [16:0] = {clk_en, code[6:0], half, rep_en, rep_pre, rep_run,
-//                  rep_chop, cmp_en, cmp_clk, cal_done, cal_err}
+//   dout [15:0] = {clk_en, code[6:0], half, rep_en, rep_pre, rep_run,
+//                  cmp_en, cmp_clk, cal_done, cal_err}
 //
 // ivlng drives every input to 0 at time 0, so rst_n starts asserted and every
 // register takes its reset value before the first clock edge.
@@ -18,11 +18,11 @@
 
 module ruftune_cosim (
     input  logic [3:0]  din,
-    output logic [16:0] dout
+    output logic [15:0] dout
 );
 
     logic [6:0] code;
-    logic       half, rep_en, rep_pre, rep_run, rep_chop;
+    logic       half, rep_en, rep_pre, rep_run;
     logic       cmp_en, cmp_clk, cal_done, cal_err, clk_en;
 
     ruftune_ctrl_core u_core (
@@ -35,7 +35,6 @@ module ruftune_cosim (
         .rep_en   (rep_en),
         .rep_pre  (rep_pre),
         .rep_run  (rep_run),
-        .rep_chop (rep_chop),
         .cmp_en   (cmp_en),
         .cmp_clk  (cmp_clk),
         .cal_done (cal_done),
@@ -44,6 +43,6 @@ module ruftune_cosim (
     );
 
     assign dout = {clk_en, code, half, rep_en, rep_pre, rep_run,
-                   rep_chop, cmp_en, cmp_clk, cal_done, cal_err};
+                   cmp_en, cmp_clk, cal_done, cal_err};
 
 endmodule

@@ -10,17 +10,15 @@
 //   cyc     0    1    2    3    4    5    6    7    8
 //   rep_pre 1    1    0    0    0    0    0    0    0   precharge, vc settles
 //   rep_run 0    0    1    1    1    1    1    1    1   ramp, N = 6 periods
-//   rep_chop0    0    0    0    0    1    1    1    1   OTA chopped at mid-ramp
 //   cmp_clk 0    0    0    0    0    0    0    0    1   strobe cycle
 //
 // Every output is a flip-flop on gclk, so rep_run rises on the edge that
 // starts cyc 2 and cmp_clk rises on the edge that starts cyc 8: the ramp is
-// six clock periods between two edges of the same clock. rep_run and
-// rep_chop stay high through the strobe cycle so that no switch moves while
-// the comparator decides (an open integrator's outputs run away); they fall
-// with the next precharge. (The replica auto-zeroes and leaves rep_chop
-// unused.) The comparator's SR latch holds
-// its decision, and cmp is sampled on the edge that ends the strobe cycle,
+// six clock periods between two edges of the same clock. rep_run stays high
+// through the strobe cycle so that no switch moves while the comparator
+// decides (an open integrator's outputs run away); it falls with the next
+// precharge. The comparator's SR latch holds its decision, and cmp is
+// sampled on the edge that ends the strobe cycle,
 // where the next trial bit is set. cmp = 1: the replica output was above zero
 // at N T, its time constant is short, vc is high: clear the trial bit.
 //
@@ -62,10 +60,9 @@ module ruftune_ctrl_core (
     input  logic       cmp,       // comparator decision, held by its SR latch
     output logic [6:0] code,      // DAC code, 64 at reset
     output logic       half,      // DAC half a step low during the search
-    output logic       rep_en,    // replica powered
+    output logic       rep_en,    // replica in use (parked while low)
     output logic       rep_pre,   // replica precharge to -Vth
     output logic       rep_run,   // replica ramps
-    output logic       rep_chop,  // replica OTA chopper state
     output logic       cmp_en,    // comparator powered
     output logic       cmp_clk,   // comparator strobe: high = evaluate
     output logic       cal_done,  // code frozen
@@ -75,7 +72,6 @@ module ruftune_ctrl_core (
 
     localparam logic [6:0] CODE_MID  = 7'd64;
     localparam logic [3:0] CYC_RUN   = 4'd2;   // first ramp cycle
-    localparam logic [3:0] CYC_CHOP  = 4'd5;   // chopper flips after 3 cycles
     localparam logic [3:0] CYC_STRB  = 4'd8;   // strobe cycle (2 + 6)
 
     typedef enum logic [1:0] {
@@ -138,7 +134,6 @@ module ruftune_ctrl_core (
             rep_en   <= 1'b0;
             rep_pre  <= 1'b0;
             rep_run  <= 1'b0;
-            rep_chop <= 1'b0;
             cmp_en   <= 1'b0;
             cmp_clk  <= 1'b0;
             cal_done <= 1'b0;
@@ -172,14 +167,12 @@ module ruftune_ctrl_core (
                         rep_en   <= 1'b0;
                         rep_pre  <= 1'b0;
                         rep_run  <= 1'b0;
-                        rep_chop <= 1'b0;
                         cmp_en   <= 1'b0;
                         cmp_clk  <= 1'b0;
                         retry    <= 1'b0;
                     end else if (cyc == CYC_STRB) begin
                         // end of the strobe cycle: take the decision
                         cmp_clk  <= 1'b0;
-                        rep_chop <= 1'b0;
                         if (bitn != 3'd0) begin
                             // next trial bit, precharge
                             code     <= code_dec | (trial_mask >> 1);
@@ -218,7 +211,6 @@ module ruftune_ctrl_core (
                         // replica keeps its feedback while the comparator
                         // decides; the next precharge ends it
                         rep_run  <= (cyc + 4'd1) >= CYC_RUN;
-                        rep_chop <= (cyc + 4'd1) >= CYC_CHOP;
                         cmp_clk  <= (cyc + 4'd1) == CYC_STRB;
                     end
                 end
@@ -250,7 +242,6 @@ module ruftune_ctrl (
     output logic       rep_en,
     output logic       rep_pre,
     output logic       rep_run,
-    output logic       rep_chop,
     output logic       cmp_en,
     output logic       cmp_clk,
     output logic       cal_done,
@@ -276,7 +267,6 @@ module ruftune_ctrl (
         .rep_en   (rep_en),
         .rep_pre  (rep_pre),
         .rep_run  (rep_run),
-        .rep_chop (rep_chop),
         .cmp_en   (cmp_en),
         .cmp_clk  (cmp_clk),
         .cal_done (cal_done),

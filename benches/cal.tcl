@@ -6,6 +6,11 @@
 #   tau_err_pct  the replica's own R C at the frozen code against 6 us: the
 #                voltage across its rcells over the slope of its output, in a
 #                ramp at that code (so the OTA's offset shows as it is)
+#   g_ls_ratio   the replica rcell's large-signal conductance over its
+#                small-signal one at the frozen vc: a DC run of a chain of six
+#                segments with its ends where the ramp had them at mid-ramp,
+#                against the same chain with 1 mV across it at the same
+#                common mode
 # and, for the design review: the replica's output extremes during the search
 # (R3), the replica OTA's gain in the ramp (R3), vc with the replica running and
 # after power-down at one code (R6), the comparator's output level when off (R10).
@@ -35,9 +40,13 @@ set ramp [join [list \
     ".meas tran r2 find par('(v(xdut.thi) - v(xdut.xrep.xn)) - (v(xdut.tlo) - v(xdut.xrep.xp))') at=$t2" \
     ".meas tran x1 find par('v(xdut.xrep.xn) - v(xdut.xrep.xp)') at=$t1" \
     ".meas tran x2 find par('v(xdut.xrep.xn) - v(xdut.xrep.xp)') at=$t2" \
-    ".meas tran vc_on find v(vc) at=$t2"] \n]
+    ".meas tran vc_on find v(vc) at=$t2" \
+    ".meas tran e_tlo find v(xdut.tlo) at=[expr {($t1 + $t2) / 2}]" \
+    ".meas tran e_thi find v(xdut.thi) at=[expr {($t1 + $t2) / 2}]" \
+    ".meas tran e_xp find v(xdut.xrep.xp) at=[expr {($t1 + $t2) / 2}]" \
+    ".meas tran e_xn find v(xdut.xrep.xn) at=[expr {($t1 + $t2) / 2}]"] \n]
 set text [bench::run [bench::deck ramp ramp {clk low release never} $ramp tuner]]
-foreach name {v1 v2 r1 r2 x1 x2 vc_on} {
+foreach name {v1 v2 r1 r2 x1 x2 vc_on e_tlo e_thi e_xp e_xn} {
     set $name [bench::value $text $name]
 }
 set slope [expr {($v2 - $v1) / ($t2 - $t1)}]
@@ -48,6 +57,31 @@ set tau [expr {0.5 * ($r1 + $r2) / $slope}]
 bench::figure tau_us [expr {$tau * 1e6}]
 bench::figure tau_err_pct [expr {($tau / 6e-6 - 1) * 100}]
 bench::figure ota_gain_db [expr {20 * log10(abs(($v2 - $v1) / ($x2 - $x1)))}]
+
+# The rcell's conductance, large signal over small signal, at the frozen vc.
+# The chain's tap ends p, n and its virtual-ground ends xp, xn are held by
+# sources; the differential current is half of i(vp) - i(vn).
+set dir [bench::setting DIR]
+set cmt [expr {($e_tlo + $e_thi) / 2}]
+set cmx [expr {($e_xp + $e_xn) / 2}]
+set lines [list "* Ruftune replica rcell, DC, written by benches/cal.tcl at [bench::setting CORNER]" \
+    ".include \"[bench::setting HEADER]\"" \
+    ".include \"[bench::setting NETLIST]\"" \
+    "xs1 p n s1p s1n vc 0 rseg" "xs2 s1p s1n s2p s2n vc 0 rseg" "xs3 s2p s2n s3p s3n vc 0 rseg" \
+    "xs4 s3p s3n s4p s4n vc 0 rseg" "xs5 s4p s4n s5p s5n vc 0 rseg" "xs6 s5p s5n xp xn vc 0 rseg" \
+    "vvc vc 0 $vc_on" "vp p 0 $e_tlo" "vn n 0 $e_thi" "vxp xp 0 $e_xp" "vxn xn 0 $e_xn" \
+    ".control" "op" "let i_ls = (i(vp) - i(vn)) / 2" "print i_ls" \
+    "alter vp dc = [expr {$cmt - 0.5e-3}]" "alter vn dc = [expr {$cmt + 0.5e-3}]" \
+    "alter vxp dc = $cmx" "alter vxn dc = $cmx" \
+    "op" "let i_ss = (i(vp) - i(vn)) / 2" "print i_ss" ".endc" ".end"]
+set path [file join $dir rcell.sp]
+set fh [open $path w]
+puts $fh [join $lines \n]
+close $fh
+set text [bench::run $path]
+set g_ls [expr {[bench::value $text i_ls] / ((($e_thi - $e_xn) - ($e_tlo - $e_xp)) / 2)}]
+set g_ss [expr {[bench::value $text i_ss] / 0.5e-3}]
+bench::figure g_ls_ratio [expr {$g_ls / $g_ss}]
 
 # vc after power-down at the same code: the frozen logic, replica and comparator off.
 # The comparator powered down holds its output at a rail (R10): its level there.

@@ -2,10 +2,13 @@
 # calibration, then a 1 kHz tone of 100 mVpp differential passes. One transient.
 # Figures: gain_1k_db (output over input at 1 kHz, over 2 periods from 2.5 ms,
 # well after the calibration ends near 70 us and T2's 0.68 ms ringing),
-# idd_ua (supply current after calibration, averaged over 75..98 us with the
-# clock still toggling at the ICG's input), code, cal_cycles. The bench's clock
-# stops after 100 cycles, which keeps the 4.5 ms of the tone affordable; psrr
-# measures with the clock toggling.
+# idd_ua (supply current after calibration, averaged over 6.5..29.5 us after
+# cal_done, the replica powered down and the clock still toggling at the ICG's
+# input), code, cal_cycles; vcm_search_mv and vcm_off_mv (vcm's largest
+# excursion during the search, against its level at rst_n's release, and in
+# the 1 ms after cal_done, against its level at cal_done); out_settle_ms and
+# out_resid_pct (below). The bench's clock stops after 100 cycles, which keeps
+# the 4.5 ms of the tone affordable; psrr measures with the clock toggling.
 source [file join [file dirname [file dirname [file normalize [info script]]]] scripts bench.tcl]
 source [file join $bench::root scripts meas.tcl]
 
@@ -37,13 +40,16 @@ foreach {kind steps} [list windowed "$coarse\n.options method=gear klu rshunt=1e
     set tran [join [concat [list $steps ".control" "tran 100n [expr {$stop + 10e-6}] 0 2u"] \
         $strobe_meas [list \
         "meas tran t_rel when v(rst_n)=[expr {$vdd / 2}] rise=1" \
-        "meas tran idd avg i(vsup) from=75u to=98u" \
         "meas tran done_level find v(cal_done) at=$stop" \
         "meas tran c0 find v(code0) at=$stop" "meas tran c1 find v(code1) at=$stop" \
         "meas tran c2 find v(code2) at=$stop" "meas tran c3 find v(code3) at=$stop" \
         "meas tran c4 find v(code4) at=$stop" "meas tran c5 find v(code5) at=$stop" \
         "meas tran c6 find v(code6) at=$stop" \
         "meas tran t_done when v(cal_done)=[expr {$vdd / 2}] rise=1" \
+        "let t_i1 = t_done + 6.5u" \
+        "let t_i2 = t_done + 29.5u" \
+        "meas tran idd avg i(vsup) from=\$&t_i1 to=\$&t_i2" \
+        "wrdata [file join $dir vcm.txt] v(vcm)" \
         "let vo = v(outp) - v(outn)" \
         "let vi = v(sig_p) - v(sig_n)" \
         "wrdata [file join $dir out.txt] vo" \
@@ -70,6 +76,58 @@ for {set i 0} {$i < 7} {incr i} {
 set out [meas::amplitude [meas::read_table [file join $dir out.txt] 2] 1000 $t0 2]
 set in [meas::amplitude [meas::read_table [file join $dir in.txt] 2] 1000 $t0 2]
 bench::figure gain_1k_db [expr {20 * log10($out / $in)}]
+
+# vcm against its level at the release (the search) and at cal_done (the
+# replica's power-down), each the largest excursion in its window.
+set t_rel [bench::value $text t_rel]
+set t_done [bench::value $text t_done]
+proc excursion {wave t0 t1 ref} {
+    set peak -1
+    foreach row $wave {
+        lassign $row t v
+        if {$t >= $t0 && $t <= $t1} {
+            set peak [expr {max($peak, abs($v - $ref))}]
+        }
+    }
+    if {$peak < 0} {
+        error "function: no vcm point between $t0 and $t1 s"
+    }
+    return $peak
+}
+set vcm [meas::read_table [file join $dir vcm.txt] 2]
+set vcm_rel [lindex [meas::resample $vcm $t_rel [expr {$t_rel + 1e-9}] 1] 0]
+set vcm_done [lindex [meas::resample $vcm $t_done [expr {$t_done + 1e-9}] 1] 0]
+bench::figure vcm_search_mv [expr {1e3 * [excursion $vcm $t_rel $t_done $vcm_rel]}]
+bench::figure vcm_off_mv [expr {1e3 * [excursion $vcm $t_done [expr {$t_done + 1e-3}] $vcm_done]}]
+
+# Settling after cal_done: in steady state the output repeats every period of
+# the tone, so each point after cal_done is compared with the point a whole
+# number of periods later that falls in the last period of the record.
+# out_settle_ms: from cal_done to the last point that differs by more than 1%
+# of the tone's amplitude; out_resid_pct: the largest difference from 2 ms
+# after cal_done on, in % of that amplitude.
+set period 1e-3
+set step 1e-6
+set wave [meas::read_table [file join $dir out.txt] 2]
+set t_end [lindex $wave end 0]
+set n [expr {int(floor(($t_end - $t_done) / $step))}]
+set samples [meas::resample $wave $t_done [expr {$t_done + $n * $step}] $n]
+set per [expr {int(round($period / $step))}]
+set last [expr {$n - $per}]
+set settle 0
+set resid 0
+for {set k 0} {$k < $last} {incr k} {
+    set j [expr {$k + (($last - $k + $per - 1) / $per) * $per}]
+    set d [expr {abs([lindex $samples $k] - [lindex $samples $j])}]
+    if {$d > 0.01 * $out} {
+        set settle [expr {$k * $step}]
+    }
+    if {$k * $step >= 2e-3} {
+        set resid [expr {max($resid, $d)}]
+    }
+}
+bench::figure out_settle_ms [expr {$settle * 1e3}]
+bench::figure out_resid_pct [expr {100 * $resid / $out}]
 bench::figure idd_ua [expr {-1e6 * [bench::value $text idd]}]
 bench::figure code $code
 bench::figure cal_cycles [expr {([bench::value $text t_done] - [bench::value $text t_rel]) / $bench::period}]

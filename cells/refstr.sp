@@ -1,47 +1,75 @@
-* refstr: the second res_high_po string from vref (1.2 V), 24 units of 6.29 kohm,
-* 8.0 uA. It gives the filter's common mode and the replica's taps, centred on it:
-*   vcm  0.35 V  (7 units)  every CMFB's reference and an output; gates only
-*   tlo  0.20 V  (4 units)  the replica's input and precharge, p side
-*   thi  0.50 V  (10 units) the replica's input and precharge, n side
-* Vin = Vth = thi - tlo = 0.300 V. The replica precharges from the same taps
-* that feed its rcells, so the taps' drop under its 36 nA (about 2 mV) enters
-* Vin and Vth alike and leaves their ratio. A first cut put the precharge 3 mV
-* inside the input taps to cancel a ramp lag that the auto-zeroed replica does
-* not have; the cal bench read tau 2.2% low at tt with it (docs/failures.md).
-* The replica's load on these taps never steps: its input stays connected
-* through reset, and at power-down its virtual grounds go to vcm (a dummy load
-* of the same current).
-* Unit: w 1.41 l 26.1 (head 221 ohm + body 6.07 kohm).
-.subckt refstr vref vcm thi tlo vssa
-xu1 vssa n1 vssa sky130_fd_pr__res_high_po w=1.41 l=26.1
-xu2 n1 n2 vssa sky130_fd_pr__res_high_po w=1.41 l=26.1
-xu3 n2 n3 vssa sky130_fd_pr__res_high_po w=1.41 l=26.1
-xu4 n3 tlo vssa sky130_fd_pr__res_high_po w=1.41 l=26.1
-xu5 tlo n5 vssa sky130_fd_pr__res_high_po w=1.41 l=26.1
-xu6 n5 n6 vssa sky130_fd_pr__res_high_po w=1.41 l=26.1
-xu7 n6 vcm vssa sky130_fd_pr__res_high_po w=1.41 l=26.1
-xu8 vcm n8 vssa sky130_fd_pr__res_high_po w=1.41 l=26.1
-xu9 n8 n9 vssa sky130_fd_pr__res_high_po w=1.41 l=26.1
-xu10 n9 thi vssa sky130_fd_pr__res_high_po w=1.41 l=26.1
-xu11 thi n11 vssa sky130_fd_pr__res_high_po w=1.41 l=26.1
-xu12 n11 n12 vssa sky130_fd_pr__res_high_po w=1.41 l=26.1
-xu13 n12 n13 vssa sky130_fd_pr__res_high_po w=1.41 l=26.1
-xu14 n13 n14 vssa sky130_fd_pr__res_high_po w=1.41 l=26.1
-xu15 n14 n15 vssa sky130_fd_pr__res_high_po w=1.41 l=26.1
-xu16 n15 n16 vssa sky130_fd_pr__res_high_po w=1.41 l=26.1
-xu17 n16 n17 vssa sky130_fd_pr__res_high_po w=1.41 l=26.1
-xu18 n17 n18 vssa sky130_fd_pr__res_high_po w=1.41 l=26.1
-xu19 n18 n19 vssa sky130_fd_pr__res_high_po w=1.41 l=26.1
-xu20 n19 n20 vssa sky130_fd_pr__res_high_po w=1.41 l=26.1
-xu21 n20 n21 vssa sky130_fd_pr__res_high_po w=1.41 l=26.1
-xu22 n21 n22 vssa sky130_fd_pr__res_high_po w=1.41 l=26.1
-xu23 n22 n23 vssa sky130_fd_pr__res_high_po w=1.41 l=26.1
-xu24 n23 vref vssa sky130_fd_pr__res_high_po w=1.41 l=26.1
-* Decoupling: the taps' own noise and the CMFB pairs' kick; 2 pF on 30 kohm is 60 ns.
+* refstr: two res_high_po strings from vref (1.2 V), one for the filter's common
+* mode and one for the replica, so that nothing the replica does reaches vcm.
+*   vcm   0.35 V  (7/24)   string a: every CMFB of the filter and the output pin
+*   vcmr  0.35 V  (7/24)   string b: the replica OTA's CMFB and its dummy load
+*   tlo   0.20 V  (4/24)   string b: the replica's input, p side
+*   thi   0.50 V  (10/24)  string b: the replica's input, n side
+* Vin = Vth = thi - tlo = 0.300 V: the replica precharges from the taps that
+* feed its rcells.
+* The replica's load on string b never steps: its input stays connected
+* through reset, and at power-down its virtual grounds go to vcmr (a dummy
+* load of the same current).
+.subckt refstr vref vcm vcmr thi tlo vssa
+
+* ---- string a: 24 units of 12.5 kohm, 4.0 uA (w 1.41 l 52.8: head 221 ohm + body 12.28 kohm)
+xa1 vssa a1 vssa sky130_fd_pr__res_high_po w=1.41 l=52.8
+xa2 a1 a2 vssa sky130_fd_pr__res_high_po w=1.41 l=52.8
+xa3 a2 a3 vssa sky130_fd_pr__res_high_po w=1.41 l=52.8
+xa4 a3 a4 vssa sky130_fd_pr__res_high_po w=1.41 l=52.8
+xa5 a4 a5 vssa sky130_fd_pr__res_high_po w=1.41 l=52.8
+xa6 a5 a6 vssa sky130_fd_pr__res_high_po w=1.41 l=52.8
+xa7 a6 vcm vssa sky130_fd_pr__res_high_po w=1.41 l=52.8
+xa8 vcm a8 vssa sky130_fd_pr__res_high_po w=1.41 l=52.8
+xa9 a8 a9 vssa sky130_fd_pr__res_high_po w=1.41 l=52.8
+xa10 a9 a10 vssa sky130_fd_pr__res_high_po w=1.41 l=52.8
+xa11 a10 a11 vssa sky130_fd_pr__res_high_po w=1.41 l=52.8
+xa12 a11 a12 vssa sky130_fd_pr__res_high_po w=1.41 l=52.8
+xa13 a12 a13 vssa sky130_fd_pr__res_high_po w=1.41 l=52.8
+xa14 a13 a14 vssa sky130_fd_pr__res_high_po w=1.41 l=52.8
+xa15 a14 a15 vssa sky130_fd_pr__res_high_po w=1.41 l=52.8
+xa16 a15 a16 vssa sky130_fd_pr__res_high_po w=1.41 l=52.8
+xa17 a16 a17 vssa sky130_fd_pr__res_high_po w=1.41 l=52.8
+xa18 a17 a18 vssa sky130_fd_pr__res_high_po w=1.41 l=52.8
+xa19 a18 a19 vssa sky130_fd_pr__res_high_po w=1.41 l=52.8
+xa20 a19 a20 vssa sky130_fd_pr__res_high_po w=1.41 l=52.8
+xa21 a20 a21 vssa sky130_fd_pr__res_high_po w=1.41 l=52.8
+xa22 a21 a22 vssa sky130_fd_pr__res_high_po w=1.41 l=52.8
+xa23 a22 a23 vssa sky130_fd_pr__res_high_po w=1.41 l=52.8
+xa24 a23 vref vssa sky130_fd_pr__res_high_po w=1.41 l=52.8
+
+* ---- string b: 24 units of 10 kohm, 5.0 uA (w 1.41 l 42.0: head 221 ohm + body 9.77 kohm)
+xb1 vssa b1 vssa sky130_fd_pr__res_high_po w=1.41 l=42.0
+xb2 b1 b2 vssa sky130_fd_pr__res_high_po w=1.41 l=42.0
+xb3 b2 b3 vssa sky130_fd_pr__res_high_po w=1.41 l=42.0
+xb4 b3 tlo vssa sky130_fd_pr__res_high_po w=1.41 l=42.0
+xb5 tlo b5 vssa sky130_fd_pr__res_high_po w=1.41 l=42.0
+xb6 b5 b6 vssa sky130_fd_pr__res_high_po w=1.41 l=42.0
+xb7 b6 vcmr vssa sky130_fd_pr__res_high_po w=1.41 l=42.0
+xb8 vcmr b8 vssa sky130_fd_pr__res_high_po w=1.41 l=42.0
+xb9 b8 b9 vssa sky130_fd_pr__res_high_po w=1.41 l=42.0
+xb10 b9 thi vssa sky130_fd_pr__res_high_po w=1.41 l=42.0
+xb11 thi b11 vssa sky130_fd_pr__res_high_po w=1.41 l=42.0
+xb12 b11 b12 vssa sky130_fd_pr__res_high_po w=1.41 l=42.0
+xb13 b12 b13 vssa sky130_fd_pr__res_high_po w=1.41 l=42.0
+xb14 b13 b14 vssa sky130_fd_pr__res_high_po w=1.41 l=42.0
+xb15 b14 b15 vssa sky130_fd_pr__res_high_po w=1.41 l=42.0
+xb16 b15 b16 vssa sky130_fd_pr__res_high_po w=1.41 l=42.0
+xb17 b16 b17 vssa sky130_fd_pr__res_high_po w=1.41 l=42.0
+xb18 b17 b18 vssa sky130_fd_pr__res_high_po w=1.41 l=42.0
+xb19 b18 b19 vssa sky130_fd_pr__res_high_po w=1.41 l=42.0
+xb20 b19 b20 vssa sky130_fd_pr__res_high_po w=1.41 l=42.0
+xb21 b20 b21 vssa sky130_fd_pr__res_high_po w=1.41 l=42.0
+xb22 b21 b22 vssa sky130_fd_pr__res_high_po w=1.41 l=42.0
+xb23 b22 b23 vssa sky130_fd_pr__res_high_po w=1.41 l=42.0
+xb24 b23 vref vssa sky130_fd_pr__res_high_po w=1.41 l=42.0
+
+* ---- decoupling
 xdvcm vcm vssa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2.0 pF
+xdvcmr vcmr vssa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2.0 pF
 xdthi thi vssa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xdtlo tlo vssa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-cw_vcm vcm vssa 150f $ wire estimate: vcm runs to five OTAs, the replica and the pin, about 1.5 mm of met2
+cw_vcm vcm vssa 150f $ wire estimate: vcm runs to five OTAs and the pin, about 1.5 mm of met2
+cw_vcmr vcmr vssa 20f $ wire estimate: 100 um of met1 to the replica
 cw_t thi vssa 20f
 cw_l tlo vssa 20f
 .ends refstr

@@ -10,20 +10,16 @@
 *          inputs (unity gain): each virtual ground sits at the OTA's own level,
 *          its offset included, and the caps store it (auto-zero)
 *   run  : cap plates b to the OTA outputs: the ramp, from exactly -Vth
+*   act low (reset, or waiting for the bias): parked in the precharge state
+*   done : the OTA's rail and bias are cut, its outputs go to vssa and its
+*          virtual grounds to vcmr, so the taps keep the same load
 * The auto-zero keeps the OTA's offset out of the ramp's start, so it enters
-* once, as Vos/Vin in the slope (0.2% for 0.6 mV), not twice as the plan's
-* Vos (1/Vin + 1/Vth): the replica needs no chopping, and a chopper's swap at
-* mid-ramp made the OTA's outputs jump by the ramp's differential level
-* (docs/failures.md). The logic's rep_chop is left unused.
-*   enb  : high parks the replica in the precharge state. The OTA stays powered:
-*          powering it down and up again kicked vcm (shared by six CMFBs) by
-*          0.5 V and left the first precharge unsettled (docs/failures.md). So
-*          the rcells see the same virtual grounds at all times, and the taps'
-*          load never steps; the OTA's 33 uA stays in the supply current.
+* once, as Vos/Vin in the slope, not twice as Vos (1/Vin + 1/Vth).
 * The rcells stay on the taps at all times. A MIM of 6 x 75 fF / 6 across each
 * rcell cancels the typical part of its distributed delay (R Cch / 6 = 0.29 us,
 * 5% of N T), as in the filter.
-.subckt replica thi tlo phi plo vcm vc ibias enb pre run yp yn vdda vssa
+.subckt replica thi tlo phi plo vcmr vc ibias done act pre run yp yn vdda vssa
+
 * ---- rcells: tlo into xp (yp rises), thi into xn (yn falls)
 xr1 tlo thi r1p r1n vc vssa rseg
 xr2 r1p r1n r2p r2n vc vssa rseg
@@ -33,26 +29,58 @@ xr5 r4p r4n r5p r5n vc vssa rseg
 xr6 r5p r5n xp xn vc vssa rseg
 xk_p tlo xp sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97 $ 75 fF: the rcell's Cch / 6
 xk_n thi xn sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97
+
 * ---- integrating capacitors: plate a on the virtual ground, plate b switched
 xc_p xp bp sky130_fd_pr__cap_mim_m3_1 w=27.88 l=27.88 $ 1.5714 pF
 xc_n xn bn sky130_fd_pr__cap_mim_m3_1 w=27.88 l=27.88
-* ---- the OTA: inn = xp (its cap goes to outp = yp), inp = xn
-xota xn xp yp yn vcm ibias vdda vssa ota
-* ---- precharge and run switches
-xsp_p bp pre plo vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ least size: least charge injected
-xsp_n bn pre phi vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsu_p yp pre xp vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unity gain during precharge
-xsu_n yn pre xn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ---- the OTA on its own rail: inn = xp (its cap goes to outp = yp), inp = xn
+xota xn xp yp yn vcmr iota rail vssa ota
+
+* ---- precharge, unity gain and run switches
+xsp_p bp pe plo vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ least size: least charge injected
+xsp_n bn pe phi vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsu_p yp ug xp vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsu_n yn ug xn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsr_p bp run yp vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsr_n bn run yn vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* ---- park: the precharge state while en is low
-xkp_p bp enb plo vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xkp_n bn enb phi vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xku_p yp enb xp vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xku_n yn enb xn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ---- power-down
+* The OTA's n-wells sit on its rail. As the rail falls they pull about 13 pC
+* from vcmr through the CMFB's large sense gates; xcc, driven by the slow
+* enbd edge as the rail falls, puts the same charge back.
+xhdr rail enbd vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42 ps=42 $ about 60 ohm: 2 mV at the OTA's 35 uA
+xrpd rail enbd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcc enbd vcmr sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF: 13 pC at 1.8 V
+xdp xp enbd vcmr vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdn xn enbd vcmr vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xop yp enbd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xon yn enbd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xli ibias en iota vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xipd iota enbd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ---- control: en = not done; pe = pre or not act; ug = pe and en
+xie1 en done vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xie2 en done vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xie5 enbd en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow on purpose: 7.2 pF in about 0.2 us
+xie6 enbd en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xip1 preb pre vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xip2 preb pre vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xnp1 pe preb np vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xnp2 np act vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xnp3 pe preb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xnp4 pe act vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xnu1 ugb pe nu vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xnu2 nu en vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xnu3 ugb pe vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xnu4 ugb en vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xiu1 ug ugb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xiu2 ug ugb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
 * ---- estimated wire loads
 cw_xp xp vssa 25f $ virtual ground: 100 um of met1
 cw_xn xn vssa 25f
 cw_yp yp vssa 40f $ output: 200 um to the comparator
 cw_yn yn vssa 40f
+cw_rail rail vssa 20f $ rail: 100 um of met1 around the OTA
 .ends replica

@@ -16,10 +16,10 @@
 + ib1 ib2 ib3 ib4 ib5
 * ---- analog
 xbias ib1 ib2 ib3 ib4 ib5 ibr ibv bias_ok_a vdda vssa bias
-xref vref vcm thi tlo vssa refstr
+xref vref vcm vcmr thi tlo vssa refstr
 xdac vref c0 c1 c2 c3 c4 c5 c6 c0b c1b c2b c3b c4b c5b c6b half halfb dac vssa dacstr
 xvcb dac vc ibv vdda vssa vcbuf
-xrep thi tlo thi tlo vcm vc ibr renb pre run yp yn vdda vssa replica
+xrep thi tlo thi tlo vcmr vc ibr rdone ract pre run yp yn vdda vssa replica
 xcmp yp yn cclk cen cq vdda vssa strongarm
 * ---- receivers: the kit's cells in front of the logic
 xrclk clk vssa vssa vdda vdda clk_i sky130_fd_sc_hd__clkbuf_2
@@ -54,7 +54,8 @@ xdc6 c6b vssa vssa vdda vdda c6 sky130_fd_sc_hd__inv_1
 xpc6 l_c6 vssa vssa vdda vdda code6 sky130_fd_sc_hd__buf_1
 xdhb l_half vssa vssa vdda vdda halfb sky130_fd_sc_hd__inv_1
 xdh halfb vssa vssa vdda vdda half sky130_fd_sc_hd__inv_1
-xdrb l_ren vssa vssa vdda vdda renb sky130_fd_sc_hd__inv_1
+xdrd l_done vssa vssa vdda vdda rdone sky130_fd_sc_hd__buf_1
+xdra l_ren vssa vssa vdda vdda ract sky130_fd_sc_hd__buf_1
 xdp l_pre vssa vssa vdda vdda pre sky130_fd_sc_hd__buf_1
 xdu l_run vssa vssa vdda vdda run sky130_fd_sc_hd__buf_1
 xde l_cen vssa vssa vdda vdda cen sky130_fd_sc_hd__buf_1

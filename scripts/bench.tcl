@@ -351,10 +351,10 @@ proc bench::calibrate {} {
         lappend lines \
             "meas tran t_rel when v(rst_n)=$half rise=1" \
             "meas tran t_done when v(cal_done)=$half rise=1" \
-            "meas tran yp_max max v(xdut.yp) from=$t_release" \
-            "meas tran yp_min min v(xdut.yp) from=$t_release" \
-            "meas tran yn_max max v(xdut.yn) from=$t_release" \
-            "meas tran yn_min min v(xdut.yn) from=$t_release" \
+            "meas tran yp_max max v(xdut.yp) from=$t_release to=\$&t_done" \
+            "meas tran yp_min min v(xdut.yp) from=$t_release to=\$&t_done" \
+            "meas tran yn_max max v(xdut.yn) from=$t_release to=\$&t_done" \
+            "meas tran yn_min min v(xdut.yn) from=$t_release to=\$&t_done" \
             ".endc"
         set text [bench::run [bench::deck cal live {} [join $lines \n] tuner] [concat {t_done} $strobe_names]]
         if {[bench::value $text done_level] < $half} {

@@ -11,6 +11,7 @@
 #   make drift-mismatch            bench drift over the 10-draw mismatch run at ss_hot and ff_cold
 #   make psrr-clocked              bench psrr_clocked over the 10-draw mismatch run at tt (hours)
 #   make crossings                 each block's shortest bench at the five crossings
+#   make review-r2                 a planted replica OTA offset, seen in cal's tau at tt (a copy in build/)
 
 BENCH ?= function
 CORNER ?= tt
@@ -18,7 +19,7 @@ CONFIG := signoff/ruftune.toml
 PYTHON ?= python3
 VVP := build/rtl/ruftune_cosim.vvp
 
-.PHONY: all rtl sim test signoff check synth dacstr drift results plots clean drift-mismatch psrr-clocked crossings
+.PHONY: all rtl sim test signoff check synth dacstr drift results plots clean drift-mismatch psrr-clocked crossings review-r2
 
 all: rtl
 
@@ -83,3 +84,7 @@ crossings: rtl
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$corner $$bench; done; done | \
 	    xargs -P $(JOBS) -n 2 sh -c 'signoff sim benches/crossings.toml $$1 --corner $$0 --out build/crossings/$$1.$$0 > build/crossings/$$1.$$0.log 2>&1; echo "$$0 $$1: exit $$?"'
 	cat build/crossings/*.log
+
+review-r2: rtl
+	mkdir -p build
+	tclsh tests/faults/review_r2.tcl > build/review_r2.txt 2>&1; status=$$?; cat build/review_r2.txt; exit $$status

@@ -16,10 +16,10 @@
 + ib1 ib2 ib3 ib4 ib5
 * ---- analog
 xbias ib1 ib2 ib3 ib4 ib5 ibr ibv bias_ok_a vdda vssa bias
-xref vref vcm vcmr thi tlo vssa refstr
+xref vref vcm vcmr thi tlo phi plo vssa refstr
 xdac vref c0 c1 c2 c3 c4 c5 c6 c0b c1b c2b c3b c4b c5b c6b half halfb dac vssa dacstr
 xvcb dac vc ibv vdda vssa vcbuf
-xrep thi tlo thi tlo vcmr vc ibr rdone ract pre run yp yn vdda vssa replica
+xrep thi tlo phi plo vcmr vc ibr rdone ract pre run yp yn vdda vssa replica
 xcmp yp yn cclk cen cq vdda vssa strongarm
 * ---- receivers: the kit's cells in front of the logic
 xrclk clk vssa vssa vdda vdda clk_i sky130_fd_sc_hd__clkbuf_2

@@ -81,51 +81,18 @@ bench::figure gain_1k_db [expr {20 * log10($out / $in)}]
 # replica's power-down), each the largest excursion in its window.
 set t_rel [bench::value $text t_rel]
 set t_done [bench::value $text t_done]
-proc excursion {wave t0 t1 ref} {
-    set peak -1
-    foreach row $wave {
-        lassign $row t v
-        if {$t >= $t0 && $t <= $t1} {
-            set peak [expr {max($peak, abs($v - $ref))}]
-        }
-    }
-    if {$peak < 0} {
-        error "function: no vcm point between $t0 and $t1 s"
-    }
-    return $peak
-}
 set vcm [meas::read_table [file join $dir vcm.txt] 2]
 set vcm_rel [lindex [meas::resample $vcm $t_rel [expr {$t_rel + 1e-9}] 1] 0]
 set vcm_done [lindex [meas::resample $vcm $t_done [expr {$t_done + 1e-9}] 1] 0]
-bench::figure vcm_search_mv [expr {1e3 * [excursion $vcm $t_rel $t_done $vcm_rel]}]
-bench::figure vcm_off_mv [expr {1e3 * [excursion $vcm $t_done [expr {$t_done + 1e-3}] $vcm_done]}]
+bench::figure vcm_search_mv [expr {1e3 * [bench::excursion $vcm $t_rel $t_done $vcm_rel]}]
+bench::figure vcm_off_mv [expr {1e3 * [bench::excursion $vcm $t_done [expr {$t_done + 1e-3}] $vcm_done]}]
 
-# Settling after cal_done: in steady state the output repeats every period of
-# the tone, so each point after cal_done is compared with the point a whole
-# number of periods later that falls in the last period of the record.
-# out_settle_ms: from cal_done to the last point that differs by more than 1%
-# of the tone's amplitude; out_resid_pct: the largest difference from 2 ms
-# after cal_done on, in % of that amplitude.
-set period 1e-3
-set step 1e-6
-set wave [meas::read_table [file join $dir out.txt] 2]
-set t_end [lindex $wave end 0]
-set n [expr {int(floor(($t_end - $t_done) / $step))}]
-set samples [meas::resample $wave $t_done [expr {$t_done + $n * $step}] $n]
-set per [expr {int(round($period / $step))}]
-set last [expr {$n - $per}]
-set settle 0
-set resid 0
-for {set k 0} {$k < $last} {incr k} {
-    set j [expr {$k + (($last - $k + $per - 1) / $per) * $per}]
-    set d [expr {abs([lindex $samples $k] - [lindex $samples $j])}]
-    if {$d > 0.01 * $out} {
-        set settle [expr {$k * $step}]
-    }
-    if {$k * $step >= 2e-3} {
-        set resid [expr {max($resid, $d)}]
-    }
-}
+# Settling after cal_done (bench::settling): out_settle_ms, from cal_done to
+# the output's last departure from its steady state by more than 1% of the
+# tone's amplitude; out_resid_pct, the largest departure from 2 ms after
+# cal_done on, in % of that amplitude.
+lassign [bench::settling [meas::read_table [file join $dir out.txt] 2] $t_done 1e-3 [expr {0.01 * $out}] 2e-3] \
+    settle resid
 bench::figure out_settle_ms [expr {$settle * 1e3}]
 bench::figure out_resid_pct [expr {100 * $resid / $out}]
 bench::figure idd_ua [expr {-1e6 * [bench::value $text idd]}]

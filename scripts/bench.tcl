@@ -13,6 +13,8 @@
 #   bench::calibrate ?AT?                      the logic's calibration; a dict
 #   bench::response NAME CODE FILE ...         the frozen IP's AC response
 #   bench::figure NAME VALUE                   print a figure for the tool
+#   bench::excursion WAVE T0 T1 REF            largest |v - REF| in T0..T1
+#   bench::settling WAVE T0 PERIOD LIMIT AFTER  a periodic output's settling
 
 namespace eval bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -430,4 +432,53 @@ proc bench::calibrate {{at {}}} {
         dict set result $name [bench::value $text $name]
     }
     return $result
+}
+
+# The largest departure of a waveform {{t v} ...} from REF between T0 and T1.
+proc bench::excursion {wave t0 t1 ref} {
+    set peak -1
+    foreach row $wave {
+        lassign $row t v
+        if {![string is double -strict $t] || ![string is double -strict $v]} {
+            error "bench: not a waveform point: '$row'"
+        }
+        if {$t >= $t0 && $t <= $t1} {
+            set peak [expr {max($peak, abs($v - $ref))}]
+        }
+    }
+    if {$peak < 0} {
+        error "bench: no waveform point between $t0 and $t1 s"
+    }
+    return $peak
+}
+
+# How a waveform that repeats every PERIOD in steady state settles after T0.
+# It is sampled every microsecond from T0 to its end, and each sample is
+# compared with the one a whole number of periods later that falls in the
+# record's last period. Returns the time from T0 to the last sample that
+# differs by more than LIMIT (0 if none), and the largest difference from
+# AFTER past T0 on. The record must hold at least two periods after T0.
+proc bench::settling {wave t0 period limit after} {
+    set step 1e-6
+    set t_end [lindex $wave end 0]
+    set n [expr {int(floor(($t_end - $t0) / $step))}]
+    set per [expr {int(round($period / $step))}]
+    if {$n < 2 * $per} {
+        error "bench: the waveform ends [expr {$t_end - $t0}] s after $t0 s, under two periods of $period s"
+    }
+    set samples [meas::resample $wave $t0 [expr {$t0 + $n * $step}] $n]
+    set last [expr {$n - $per}]
+    set settle 0
+    set resid 0
+    for {set k 0} {$k < $last} {incr k} {
+        set j [expr {$k + (($last - $k + $per - 1) / $per) * $per}]
+        set d [expr {abs([lindex $samples $k] - [lindex $samples $j])}]
+        if {$d > $limit} {
+            set settle [expr {$k * $step}]
+        }
+        if {$k * $step >= $after} {
+            set resid [expr {max($resid, $d)}]
+        }
+    }
+    return [list $settle $resid]
 }

@@ -5,8 +5,8 @@
 # idd_ua (supply current after calibration, averaged over 6.5..29.5 us after
 # cal_done, the replica powered down and the clock still toggling at the ICG's
 # input), code, cal_cycles; vcm_search_mv and vcm_off_mv (vcm's largest
-# excursion during the search, against its level at rst_n's release, and in
-# the 1 ms after cal_done, against its level at cal_done); out_settle_ms and
+# excursion during the search, against its level before rst_n's release, and
+# in the 1 ms after cal_done, against its level before cal_done); out_settle_ms and
 # out_resid_pct (below). The bench's clock stops after 100 cycles, which keeps
 # the 4.5 ms of the tone affordable; psrr measures with the clock toggling.
 source [file join [file dirname [file dirname [file normalize [info script]]]] scripts bench.tcl]
@@ -77,13 +77,16 @@ set out [meas::amplitude [meas::read_table [file join $dir out.txt] 2] 1000 $t0 
 set in [meas::amplitude [meas::read_table [file join $dir in.txt] 2] 1000 $t0 2]
 bench::figure gain_1k_db [expr {20 * log10($out / $in)}]
 
-# vcm against its level at the release (the search) and at cal_done (the
-# replica's power-down), each the largest excursion in its window.
+# vcm against its level before the release (the search) and before cal_done
+# (the replica's power-down), each the largest excursion in its window. A
+# level is vcm's mean over the clock period before the edge: the clock
+# ripples vcm by about 0.2 mV, and the logic's switching at cal_done dips
+# vdda and with it vcm for some 0.1 us at the very edge.
 set t_rel [bench::value $text t_rel]
 set t_done [bench::value $text t_done]
 set vcm [meas::read_table [file join $dir vcm.txt] 2]
-set vcm_rel [lindex [meas::resample $vcm $t_rel [expr {$t_rel + 1e-9}] 1] 0]
-set vcm_done [lindex [meas::resample $vcm $t_done [expr {$t_done + 1e-9}] 1] 0]
+set vcm_rel [bench::level $vcm [expr {$t_rel - $bench::period}] $t_rel]
+set vcm_done [bench::level $vcm [expr {$t_done - $bench::period}] $t_done]
 bench::figure vcm_search_mv [expr {1e3 * [bench::excursion $vcm $t_rel $t_done $vcm_rel]}]
 bench::figure vcm_off_mv [expr {1e3 * [bench::excursion $vcm $t_done [expr {$t_done + 1e-3}] $vcm_done]}]
 

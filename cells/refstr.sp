@@ -74,7 +74,20 @@ xb23 b22 b23 vssa sky130_fd_pr__res_high_po w=1.41 l=42.0
 xb24 b23 vref vssa sky130_fd_pr__res_high_po w=1.41 l=42.0
 
 * ---- decoupling
-xdvcm vcm vssa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2.0 pF
+* vcm: the CMFB sense devices of the filter's five OTAs put about 24 pF
+* between vcm and their wells on vdda, so with 2 pF to vssa vcm followed 0.88
+* of every step of vdda (1.4 mV when the logic switches at cal_done). 60 pF to
+* vssa bring that to about 0.28; they also slow vcm to 5 us, so the replica's
+* kicks through vref are averaged away.
+xdvcm1 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF
+xdvcm2 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xdvcm3 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xdvcm4 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xdvcm5 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xdvcm6 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xdvcm7 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xdvcm8 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xdvcm9 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2.0 pF
 xdvcmr vcmr vssa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2.0 pF
 xdthi thi vssa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xdtlo tlo vssa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5

@@ -11,8 +11,8 @@
 *          its offset included, and the caps store it (auto-zero)
 *   run  : cap plates b to the OTA outputs: the ramp, from exactly -Vth
 *   act low (reset, or waiting for the bias): parked in the precharge state
-*   done : the OTA's rail and bias are cut, its outputs go to vssa and its
-*          virtual grounds to vcmr, so the taps keep the same load
+*   done : the OTA's bias and then its rail are cut, its outputs go to vssa
+*          and its virtual grounds to vcmr, so the taps keep the same load
 * The auto-zero keeps the OTA's offset out of the ramp's start, so it enters
 * once, as Vos/Vin in the slope, not twice as Vos (1/Vin + 1/Vth).
 * The rcells stay on the taps at all times. A MIM of 6 x 75 fF / 6 across each
@@ -45,25 +45,29 @@ xsu_n yn ug xn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 xsr_p bp run yp vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsr_n bn run yn vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- power-down
-* The OTA's n-wells sit on its rail. As the rail falls they pull about 13 pC
-* from vcmr through the CMFB's large sense gates; xcc, driven by the slow
-* enbd edge as the rail falls, puts the same charge back.
-xhdr rail enbd vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42 ps=42 $ about 60 ohm: 2 mV at the OTA's 35 uA
-xrpd rail enbd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcc enbd vcmr sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF: 13 pC at 1.8 V
-xdp xp enbd vcmr vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdn xn enbd vcmr vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* ---- power-down: the bias first, then the rail
+* At done the OTA's bias line goes to its rail (the OTA's own power-down),
+* which stops its current within about 0.5 us; the header opens about 1 us
+* later, once nothing flows, and the rail then sags by leakage alone. Pulling
+* the rail down at once made the wells of the CMFB's large sense devices kick
+* vcmr by 0.2 V and vref by 1 mV.
+xli ibias en iota vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xipu iota en rail rail sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xhdr rail hd vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42 ps=42 $ about 60 ohm: 2 mV at the OTA's 35 uA
+xhdp hd en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak: the 1 us delay
+xhdn hd en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhdc hd vssa sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF
+* outputs parked at vssa for the comparator, virtual grounds at vcmr (the taps' dummy load)
 xop yp enbd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xon yn enbd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xli ibias en iota vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xipd iota enbd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdp xp enbd vcmr vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdn xn enbd vcmr vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* ---- control: en = not done; pe = pre or not act; ug = pe and en
+* ---- control: en = not done, enbd = done; pe = pre or not act; ug = pe and en
 xie1 en done vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xie2 en done vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xie5 enbd en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow on purpose: 7.2 pF in about 0.2 us
-xie6 enbd en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xie5 enbd en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xie6 enbd en vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xip1 preb pre vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xip2 preb pre vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xnp1 pe preb np vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26

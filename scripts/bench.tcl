@@ -13,6 +13,7 @@
 #   bench::calibrate ?AT?                      the logic's calibration; a dict
 #   bench::response NAME CODE FILE ...         the frozen IP's AC response
 #   bench::figure NAME VALUE                   print a figure for the tool
+#   bench::level WAVE T0 T1                    mean of a waveform over T0..T1
 #   bench::excursion WAVE T0 T1 REF            largest |v - REF| in T0..T1
 #   bench::settling WAVE T0 PERIOD LIMIT AFTER  a periodic output's settling
 
@@ -432,6 +433,16 @@ proc bench::calibrate {{at {}}} {
         dict set result $name [bench::value $text $name]
     }
     return $result
+}
+
+# The mean of a waveform {{t v} ...} over T0..T1, from 100 points.
+proc bench::level {wave t0 t1} {
+    set sum 0.0
+    set samples [meas::resample $wave $t0 $t1 100]
+    foreach v $samples {
+        set sum [expr {$sum + $v}]
+    }
+    return [expr {$sum / [llength $samples]}]
 }
 
 # The largest departure of a waveform {{t v} ...} from REF between T0 and T1.

@@ -61,6 +61,14 @@ check "excursion: against its reference" [near $x 0.7e-3 1e-9] "(gave $x)"
 fails_with "excursion: no point in the window" {bench::excursion $a 70e-6 80e-6 0.35} "*no waveform point*"
 fails_with "excursion: garbled point" {bench::excursion {{0 0.35} {1e-6 x}} 0 1e-6 0.35} "*not a waveform point*"
 
+# ---- level: the mean of a ramp, and of a window that holds the dip
+set ramp {{0 0.0} {1e-6 1.0} {2e-6 2.0}}
+set x [bench::level $ramp 0 2e-6]
+check "level: mean of a ramp" [near $x 0.99 1e-9] "(gave $x)"
+set x [bench::level $ramp 1e-6 2e-6]
+check "level: mean of its second half" [near $x 1.495 1e-9] "(gave $x)"
+fails_with "level: window outside the waveform" {bench::level $ramp 1e-6 3e-6} "*not inside the waveform*"
+
 # ---- settling: a 1 kHz tone of amplitude 1 with a disturbance of 0.05 that
 # ends at TE (a step) or decays as exp(-t / 0.5 ms), sampled every 0.5 us
 # over 4.5 ms; the limit is 1% of the amplitude.

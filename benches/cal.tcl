@@ -6,11 +6,15 @@
 #   tau_err_pct  the replica's own R C at the frozen code against 6 us: the
 #                voltage across its rcells over the slope of its output, in a
 #                ramp at that code (so the OTA's offset shows as it is)
-#   g_ls_ratio   the replica rcell's large-signal conductance over its
-#                small-signal one at the frozen vc: a DC run of a chain of six
-#                segments with its ends where the ramp had them at mid-ramp,
-#                against the same chain with 1 mV across it at the same
-#                common mode
+#   g_ls_ratio   the replica rcell's conductance in its ramp over a filter
+#                rcell's small-signal one at the frozen vc: a DC run of a chain
+#                of six segments with its ends where the ramp had them at
+#                mid-ramp, against the same chain with all four ends at vcm
+#                and +-0.5 mV across it (the difference of the two signs, so
+#                that a mismatch of the halves cancels). Besides the 0.15 V
+#                across each half, it holds the replica's common mode: its
+#                virtual grounds sit about 15 mV under the taps in the ramp.
+#   replica_cm_mv  the rcell's mean common mode in the ramp against vcm
 # and, for the design review: the replica's output extremes during the search
 # (R3), the replica OTA's gain in the ramp (R3), vc with the replica running and
 # after power-down at one code (R6), the comparator's output level when off (R10).
@@ -44,9 +48,10 @@ set ramp [join [list \
     ".meas tran e_tlo find v(xdut.tlo) at=[expr {($t1 + $t2) / 2}]" \
     ".meas tran e_thi find v(xdut.thi) at=[expr {($t1 + $t2) / 2}]" \
     ".meas tran e_xp find v(xdut.xrep.xp) at=[expr {($t1 + $t2) / 2}]" \
-    ".meas tran e_xn find v(xdut.xrep.xn) at=[expr {($t1 + $t2) / 2}]"] \n]
+    ".meas tran e_xn find v(xdut.xrep.xn) at=[expr {($t1 + $t2) / 2}]" \
+    ".meas tran e_vcm find v(vcm) at=[expr {($t1 + $t2) / 2}]"] \n]
 set text [bench::run [bench::deck ramp ramp {clk low release never} $ramp tuner]]
-foreach name {v1 v2 r1 r2 x1 x2 vc_on e_tlo e_thi e_xp e_xn} {
+foreach name {v1 v2 r1 r2 x1 x2 vc_on e_tlo e_thi e_xp e_xn e_vcm} {
     set $name [bench::value $text $name]
 }
 set slope [expr {($v2 - $v1) / ($t2 - $t1)}]
@@ -58,12 +63,10 @@ bench::figure tau_us [expr {$tau * 1e6}]
 bench::figure tau_err_pct [expr {($tau / 6e-6 - 1) * 100}]
 bench::figure ota_gain_db [expr {20 * log10(abs(($v2 - $v1) / ($x2 - $x1)))}]
 
-# The rcell's conductance, large signal over small signal, at the frozen vc.
+# The rcell's conductance in the ramp over the filter's small-signal one.
 # The chain's tap ends p, n and its virtual-ground ends xp, xn are held by
 # sources; the differential current is half of i(vp) - i(vn).
 set dir [bench::setting DIR]
-set cmt [expr {($e_tlo + $e_thi) / 2}]
-set cmx [expr {($e_xp + $e_xn) / 2}]
 set lines [list "* Ruftune replica rcell, DC, written by benches/cal.tcl at [bench::setting CORNER]" \
     ".include \"[bench::setting HEADER]\"" \
     ".include \"[bench::setting NETLIST]\"" \
@@ -71,17 +74,23 @@ set lines [list "* Ruftune replica rcell, DC, written by benches/cal.tcl at [ben
     "xs4 s3p s3n s4p s4n vc 0 rseg" "xs5 s4p s4n s5p s5n vc 0 rseg" "xs6 s5p s5n xp xn vc 0 rseg" \
     "vvc vc 0 $vc_on" "vp p 0 $e_tlo" "vn n 0 $e_thi" "vxp xp 0 $e_xp" "vxn xn 0 $e_xn" \
     ".control" "op" "let i_ls = (i(vp) - i(vn)) / 2" "print i_ls" \
-    "alter vp dc = [expr {$cmt - 0.5e-3}]" "alter vn dc = [expr {$cmt + 0.5e-3}]" \
-    "alter vxp dc = $cmx" "alter vxn dc = $cmx" \
-    "op" "let i_ss = (i(vp) - i(vn)) / 2" "print i_ss" ".endc" ".end"]
+    "alter vp dc = [expr {$e_vcm - 0.5e-3}]" "alter vn dc = [expr {$e_vcm + 0.5e-3}]" \
+    "alter vxp dc = $e_vcm" "alter vxn dc = $e_vcm" \
+    "op" "let i_up = (i(vp) - i(vn)) / 2" "print i_up" \
+    "alter vp dc = [expr {$e_vcm + 0.5e-3}]" "alter vn dc = [expr {$e_vcm - 0.5e-3}]" \
+    "op" "let i_down = (i(vp) - i(vn)) / 2" "print i_down" ".endc" ".end"]
 set path [file join $dir rcell.sp]
 set fh [open $path w]
 puts $fh [join $lines \n]
 close $fh
 set text [bench::run $path]
 set g_ls [expr {[bench::value $text i_ls] / ((($e_thi - $e_xn) - ($e_tlo - $e_xp)) / 2)}]
-set g_ss [expr {[bench::value $text i_ss] / 0.5e-3}]
+set g_ss [expr {([bench::value $text i_up] - [bench::value $text i_down]) / 1e-3}]
+if {$g_ls <= 0 || $g_ss <= 0} {
+    error "cal: the rcell's conductance came out $g_ls S in the ramp, $g_ss S at small signal"
+}
 bench::figure g_ls_ratio [expr {$g_ls / $g_ss}]
+bench::figure replica_cm_mv [expr {1e3 * (($e_tlo + $e_thi + $e_xp + $e_xn) / 4 - $e_vcm)}]
 
 # vc after power-down at the same code: the frozen logic, replica and comparator off.
 # The comparator powered down holds its output at a rail (R10): its level there.

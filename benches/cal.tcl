@@ -9,12 +9,15 @@
 #   g_ls_ratio   the replica rcell's conductance in its ramp over a filter
 #                rcell's small-signal one at the frozen vc: a DC run of a chain
 #                of six segments with its ends where the ramp had them at
-#                mid-ramp, against the same chain with all four ends at vcm
-#                and +-0.5 mV across it (the difference of the two signs, so
-#                that a mismatch of the halves cancels). Besides the 0.15 V
-#                across each half, it holds the replica's common mode: its
-#                virtual grounds sit about 15 mV under the taps in the ramp.
-#   replica_cm_mv  the rcell's mean common mode in the ramp against vcm
+#                mid-ramp, against the same chain with all four ends at the
+#                filter's common mode and +-0.5 mV across it (the difference
+#                of the two signs, so that a mismatch of the halves cancels).
+#                The filter's common mode is taken at vcmr, vcm's twin tap:
+#                this deck's pseudo-transient operating point leaves vcm
+#                itself (60 pF on 62 kohm) unsettled. Besides the 0.15 V
+#                across each half, the ratio holds the replica's common mode:
+#                its virtual grounds sit about 15 mV under the taps in the ramp.
+#   replica_cm_mv  the rcell's mean common mode in the ramp against vcmr
 # and, for the design review: the replica's output extremes during the search
 # (R3), the replica OTA's gain in the ramp (R3), vc with the replica running and
 # after power-down at one code (R6), the comparator's output level when off (R10).
@@ -49,7 +52,7 @@ set ramp [join [list \
     ".meas tran e_thi find v(xdut.thi) at=[expr {($t1 + $t2) / 2}]" \
     ".meas tran e_xp find v(xdut.xrep.xp) at=[expr {($t1 + $t2) / 2}]" \
     ".meas tran e_xn find v(xdut.xrep.xn) at=[expr {($t1 + $t2) / 2}]" \
-    ".meas tran e_vcm find v(vcm) at=[expr {($t1 + $t2) / 2}]"] \n]
+    ".meas tran e_vcm find v(xdut.vcmr) at=[expr {($t1 + $t2) / 2}]"] \n]
 set text [bench::run [bench::deck ramp ramp {clk low release never} $ramp tuner]]
 foreach name {v1 v2 r1 r2 x1 x2 vc_on e_tlo e_thi e_xp e_xn e_vcm} {
     set $name [bench::value $text $name]

@@ -48,9 +48,10 @@ xsr_n bn run yn vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 * ---- power-down: the bias first, then the rail
 * At done the OTA's bias line goes to its rail (the OTA's own power-down),
 * which stops its current within about 0.5 us; the header opens about 1 us
-* later, once nothing flows, and the rail then sags by leakage alone. Pulling
-* the rail down at once made the wells of the CMFB's large sense devices kick
-* vcmr by 0.2 V and vref by 1 mV.
+* later, once almost nothing flows, and the rail then sags slowly (1.8 to
+* 1.2 V in 20 us at tt) with no pull-down. Pulling the rail down at once made
+* the wells of the CMFB's large sense devices kick vcmr by 0.2 V and vref by
+* 1 mV.
 xli ibias en iota vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xipu iota en rail rail sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xhdr rail hd vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42 ps=42 $ about 60 ohm: 2 mV at the OTA's 35 uA

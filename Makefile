@@ -12,6 +12,7 @@
 #   make psrr-clocked              bench psrr_clocked over the 10-draw mismatch run at tt (hours)
 #   make psrr-mismatch             bench psrr over the 10-draw mismatch run at ss_cold and ff_cold
 #   make crossings                 each block's shortest bench at the five crossings
+#   make review-r2                 a planted replica OTA offset, seen in cal's tau at tt (a copy in build/)
 #   make review-r5 / review-r10    rst_n part-way up the supply / overload, at every corner
 
 BENCH ?= function
@@ -20,7 +21,7 @@ CONFIG := signoff/ruftune.toml
 PYTHON ?= python3
 VVP := build/rtl/ruftune_cosim.vvp
 
-.PHONY: all rtl sim test signoff check synth dacstr drift results plots clean drift-mismatch psrr-clocked crossings review-r5 review-r10 psrr-mismatch
+.PHONY: all rtl sim test signoff check synth dacstr drift results plots clean drift-mismatch psrr-clocked crossings review-r2 review-r5 review-r10 psrr-mismatch
 
 all: rtl
 
@@ -94,6 +95,10 @@ crossings: rtl
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$corner $$bench; done; done | \
 	    xargs -P $(JOBS) -n 2 sh -c 'signoff sim benches/crossings.toml $$1 --corner $$0 --out build/crossings/$$1.$$0 > build/crossings/$$1.$$0.log 2>&1; echo "$$0 $$1: exit $$?"'
 	cat build/crossings/*.log
+
+review-r2: rtl
+	mkdir -p build
+	tclsh tests/faults/review_r2.tcl > build/review_r2.txt 2>&1; status=$$?; cat build/review_r2.txt; exit $$status
 
 # The design review's R5 (rst_n part-way up the supply) and R10 (overload at
 # twice full scale): recorded runs at every corner, results in doc/.

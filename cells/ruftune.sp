@@ -16,10 +16,10 @@
 + ib1 ib2 ib3 ib4 ib5
 * ---- analog
 xbias ib1 ib2 ib3 ib4 ib5 ibr ibv bias_ok_a vdda vssa bias
-xref vref vcm thi tlo vssa refstr
+xref vref vcm vcmr thi tlo phi plo vssa refstr
 xdac vref c0 c1 c2 c3 c4 c5 c6 c0b c1b c2b c3b c4b c5b c6b half halfb dac vssa dacstr
 xvcb dac vc ibv vdda vssa vcbuf
-xrep thi tlo thi tlo vcm vc ibr renb pre run yp yn vdda vssa replica
+xrep thi tlo phi plo vcmr vc ibr rdone ract pre run yp yn vdda vssa replica
 xcmp yp yn cclk cen cq vdda vssa strongarm
 * ---- receivers: the kit's cells in front of the logic
 xrclk clk vssa vssa vdda vdda clk_i sky130_fd_sc_hd__clkbuf_2
@@ -29,7 +29,7 @@ xrok bias_ok_a vssa vssa vdda vdda bias_ok_i sky130_fd_sc_hd__buf_1
 xrcmp cq vssa vssa vdda vdda cmp_i sky130_fd_sc_hd__buf_1
 * ---- the logic
 xlogic gclk rst_i bias_ok_i cmp_i l_clk_en l_c0 l_c1 l_c2 l_c3 l_c4 l_c5 l_c6 l_half
-+ l_ren l_pre l_run l_chop l_cen l_cclk l_done l_err vdda vssa ruftune_logic
++ l_ren l_pre l_run l_cen l_cclk l_done l_err vdda vssa ruftune_logic
 * ---- drivers: the kit's cells after the logic; two inverters give both senses
 xdc0b l_c0 vssa vssa vdda vdda c0b sky130_fd_sc_hd__inv_1
 xdc0 c0b vssa vssa vdda vdda c0 sky130_fd_sc_hd__inv_1
@@ -54,10 +54,10 @@ xdc6 c6b vssa vssa vdda vdda c6 sky130_fd_sc_hd__inv_1
 xpc6 l_c6 vssa vssa vdda vdda code6 sky130_fd_sc_hd__buf_1
 xdhb l_half vssa vssa vdda vdda halfb sky130_fd_sc_hd__inv_1
 xdh halfb vssa vssa vdda vdda half sky130_fd_sc_hd__inv_1
-xdrb l_ren vssa vssa vdda vdda renb sky130_fd_sc_hd__inv_1
+xdrd l_done vssa vssa vdda vdda rdone sky130_fd_sc_hd__buf_1
+xdra l_ren vssa vssa vdda vdda ract sky130_fd_sc_hd__buf_1
 xdp l_pre vssa vssa vdda vdda pre sky130_fd_sc_hd__buf_1
 xdu l_run vssa vssa vdda vdda run sky130_fd_sc_hd__buf_1
-* l_chop, the logic's optional chopping, is left unused: the replica auto-zeroes.
 xde l_cen vssa vssa vdda vdda cen sky130_fd_sc_hd__buf_1
 xdq l_cclk vssa vssa vdda vdda cclk sky130_fd_sc_hd__buf_1
 xpd l_done vssa vssa vdda vdda cal_done sky130_fd_sc_hd__buf_1

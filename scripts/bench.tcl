@@ -13,6 +13,9 @@
 #   bench::calibrate ?AT?                      the logic's calibration; a dict
 #   bench::response NAME CODE FILE ...         the frozen IP's AC response
 #   bench::figure NAME VALUE                   print a figure for the tool
+#   bench::level WAVE T0 T1                    mean of a waveform over T0..T1
+#   bench::excursion WAVE T0 T1 REF            largest |v - REF| in T0..T1
+#   bench::settling WAVE T0 PERIOD LIMIT AFTER  a periodic output's settling
 
 namespace eval bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -388,7 +391,9 @@ proc bench::calibrate {{at {}} {stim {}} {deck_name {}}} {
             set tran "tran 100n [format %g $end] 0 5n"
         }
         # Stop one clock period after cal_done rises, so that the code bits,
-        # which change on the same edge, have settled. The deck keeps only the
+        # which change on the same edge, have settled. The replica's output
+        # extremes are taken up to cal_done (t_search), before its outputs
+        # are parked at vssa. The deck keeps only the
         # nodes it reads: run from .control, ngspice otherwise keeps every
         # node, and a deck took 15% longer than the same run as .tran.
         set lines [concat [list ".options method=gear klu rshunt=1e12 itl1=500 xtrtol=7 [bench::op_path]" \
@@ -396,6 +401,7 @@ proc bench::calibrate {{at {}} {stim {}} {deck_name {}}} {
  v(xdut.cclk) v(rst_n) v(xdut.yp) v(xdut.yn)"] \
             $steps [list ".control" "stop when v(cal_done) > $half" $tran \
             "let n_hit = length(time) - 1" \
+            "let t_search = time\[n_hit\]" \
             "let done_hit = v(cal_done)\[n_hit\]" \
             "if done_hit > $half" \
             "delete all" \
@@ -414,10 +420,10 @@ proc bench::calibrate {{at {}} {stim {}} {deck_name {}}} {
         lappend lines \
             "meas tran t_rel when v(rst_n)=$half rise=1" \
             "meas tran t_done when v(cal_done)=$half rise=1" \
-            "meas tran yp_max max v(xdut.yp) from=$from" \
-            "meas tran yp_min min v(xdut.yp) from=$from" \
-            "meas tran yn_max max v(xdut.yn) from=$from" \
-            "meas tran yn_min min v(xdut.yn) from=$from" \
+            "meas tran yp_max max v(xdut.yp) from=$from to=\$&t_search" \
+            "meas tran yp_min min v(xdut.yp) from=$from to=\$&t_search" \
+            "meas tran yn_max max v(xdut.yn) from=$from to=\$&t_search" \
+            "meas tran yn_min min v(xdut.yn) from=$from to=\$&t_search" \
             ".endc"
         set text [bench::run [bench::deck $deck_name live $stim [join $lines \n] tuner $at] \
             [concat {t_done} $strobe_names]]
@@ -443,4 +449,63 @@ proc bench::calibrate {{at {}} {stim {}} {deck_name {}}} {
         dict set result $name [bench::value $text $name]
     }
     return $result
+}
+
+# The mean of a waveform {{t v} ...} over T0..T1, from 100 points.
+proc bench::level {wave t0 t1} {
+    set sum 0.0
+    set samples [meas::resample $wave $t0 $t1 100]
+    foreach v $samples {
+        set sum [expr {$sum + $v}]
+    }
+    return [expr {$sum / [llength $samples]}]
+}
+
+# The largest departure of a waveform {{t v} ...} from REF between T0 and T1.
+proc bench::excursion {wave t0 t1 ref} {
+    set peak -1
+    foreach row $wave {
+        lassign $row t v
+        if {![string is double -strict $t] || ![string is double -strict $v]} {
+            error "bench: not a waveform point: '$row'"
+        }
+        if {$t >= $t0 && $t <= $t1} {
+            set peak [expr {max($peak, abs($v - $ref))}]
+        }
+    }
+    if {$peak < 0} {
+        error "bench: no waveform point between $t0 and $t1 s"
+    }
+    return $peak
+}
+
+# How a waveform that repeats every PERIOD in steady state settles after T0.
+# It is sampled every microsecond from T0 to its end, and each sample is
+# compared with the one a whole number of periods later that falls in the
+# record's last period. Returns the time from T0 to the last sample that
+# differs by more than LIMIT (0 if none), and the largest difference from
+# AFTER past T0 on. The record must hold at least two periods after T0.
+proc bench::settling {wave t0 period limit after} {
+    set step 1e-6
+    set t_end [lindex $wave end 0]
+    set n [expr {int(floor(($t_end - $t0) / $step))}]
+    set per [expr {int(round($period / $step))}]
+    if {$n < 2 * $per} {
+        error "bench: the waveform ends [expr {$t_end - $t0}] s after $t0 s, under two periods of $period s"
+    }
+    set samples [meas::resample $wave $t0 [expr {$t0 + $n * $step}] $n]
+    set last [expr {$n - $per}]
+    set settle 0
+    set resid 0
+    for {set k 0} {$k < $last} {incr k} {
+        set j [expr {$k + (($last - $k + $per - 1) / $per) * $per}]
+        set d [expr {abs([lindex $samples $k] - [lindex $samples $j])}]
+        if {$d > $limit} {
+            set settle [expr {$k * $step}]
+        }
+        if {$k * $step >= $after} {
+            set resid [expr {max($resid, $d)}]
+        }
+    }
+    return [list $settle $resid]
 }

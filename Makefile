@@ -37,6 +37,7 @@ sim: rtl
 test: rtl
 	tclsh tests/test_meas.tcl
 	tclsh tests/test_draws.tcl
+	tclsh tests/test_settling.tcl
 	$(PYTHON) cells/gen_dacstr.py | cmp -s - cells/dacstr.sp || { echo "cells/dacstr.sp differs from what cells/gen_dacstr.py types"; exit 1; }
 
 signoff: rtl

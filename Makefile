@@ -34,7 +34,9 @@ sim: rtl
 test: rtl
 	tclsh tests/test_meas.tcl
 	tclsh tests/test_draws.tcl
-	$(PYTHON) cells/gen_dacstr.py | cmp -s - cells/dacstr.sp || { echo "cells/dacstr.sp differs from what cells/gen_dacstr.py types"; exit 1; }
+	mkdir -p build
+	tclsh cells/gen_dacstr.tcl build/dacstr.sp
+	cmp -s build/dacstr.sp cells/dacstr.sp || { echo "cells/dacstr.sp differs from what cells/gen_dacstr.tcl types"; exit 1; }
 
 signoff: rtl
 	signoff run $(CONFIG)
@@ -47,7 +49,7 @@ synth:
 	tclsh scripts/synth_meas.tcl build/synth/response.txt
 
 dacstr:
-	$(PYTHON) cells/gen_dacstr.py > cells/dacstr.sp
+	tclsh cells/gen_dacstr.tcl
 
 results:
 	$(PYTHON) scripts/results_table.py "$(RUN)"

@@ -19,7 +19,7 @@ replica integrator (master-slave tuning): no clock reaches the signal path.
 ```
 
 Sources: `cells/` (one hand-written SPICE subcircuit a file; `dacstr.sp` is
-typed out by `cells/gen_dacstr.py`), `rtl/ruftune_ctrl.sv` (the logic),
+typed out by `cells/gen_dacstr.tcl`), `rtl/ruftune_ctrl.sv` (the logic),
 `benches/` (ngspice decks and the Tcl benches that calibrate first),
 `scripts/` (measurements, the bench decks, the synthesis and rounding script),
 `tests/`, `signoff/` (the sign-off configuration, the locked limits and the

@@ -1,4 +1,4 @@
-* dac: the vc DAC (dacstr fed by span) at DC
+* dac: the vc DAC (dacstr, fed by span, held at the pivot by pivot) at DC
 * At the corner's own temperature: the LSB in mV at the DAC (dac_lsb_mv); the
 * rise at freeze in LSBs at codes 8, 64 and 119 (half_step_lsb), the search
 * running at mid-steps and the frozen code half a step up; the pivot
@@ -29,7 +29,8 @@ v6b g6b 0 {vdd-vdd*bit(c,6)}
 vh half 0 {vdd*h}
 vhb halfb 0 {vdd-vdd*h}
 xs top vdda 0 span
-xd vref top g0 g1 g2 g3 g4 g5 g6 g0b g1b g2b g3b g4b g5b g6b half halfb out 0 dacstr
+xp p vref vdda 0 pivot
+xd top p g0 g1 g2 g3 g4 g5 g6 g0b g1b g2b g3b g4b g5b g6b half halfb out 0 dacstr
 cload out 0 0.2p
 .control
 * codes 0 and 127, frozen

@@ -17,8 +17,9 @@
 * ---- analog
 xbias ib1 ib2 ib3 ib4 ib5 ibr ibv bias_ok_a vdda vssa bias
 xref vref vcm thi tlo vssa refstr
-xdac vref dac_top c0 c1 c2 c3 c4 c5 c6 c0b c1b c2b c3b c4b c5b c6b half halfb dac vssa dacstr
+xdac dac_top dac_p c0 c1 c2 c3 c4 c5 c6 c0b c1b c2b c3b c4b c5b c6b half halfb dac vssa dacstr
 xspan dac_top vdda vssa span
+xpiv dac_p vref vdda vssa pivot
 xvcb dac vc ibv vdda vssa vcbuf
 xrep thi tlo thi tlo vcm vc ibr renb pre run yp yn vdda vssa replica
 xcmp yp yn cclk cen cq vdda vssa strongarm

@@ -98,8 +98,8 @@ xrdr3 dr2 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=148
 * that g sits near dx.
 xmb p vtp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xmn p g vssa vssa sky130_fd_pr__nfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* Cc 1 pF: the loop crosses near 0.6 MHz, below mn's pole at p
-xcc g p sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* Cc 2 pF: the loop crosses near 0.35 MHz, below the loads' pole (0.45 us)
+xcc g p sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 xcp p vssa sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 cw_p p vssa 20f $ wire estimate: 100 um of met1 to the string
 .ends pivot

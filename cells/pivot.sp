@@ -7,7 +7,8 @@
 * through mn, which sinks the span current (0.7..1.1 uA over -20..85 C). The
 * OTA's offset is the pivot's error, so its pair is large (two 40/8 a side),
 * and the loads sit at mn's Vgs so that both drains are at one voltage.
-* Miller compensation from p to g: mn is the second stage.
+* Miller compensation from p to g: mn is the second stage. Supply current
+* 1.6 uA (tail, its bias and mb), 0.55 uA from vref.
 *
 * Bodies: NMOS on vssa, PMOS on vdda except the pair (on its tail, own n-well).
 * Junctions: 0.29 um of diffusion each side (ad = as = 0.29 w, pd = ps = 2 (w + 0.29)).
@@ -63,7 +64,7 @@ xrb18 rb17 rb18 vssa sky130_fd_pr__res_high_po w=1.41 l=200
 xrb19 rb18 vssa vssa sky130_fd_pr__res_high_po w=1.41 l=200
 cw_vth vth vssa 10f $ wire estimate: 50 um of met1 to the pair
 
-*---- tail: 0.27..0.33 uA from vdda through rt, 4.2 Mohm of long high_po
+*---- tail: about 0.3 uA from vdda through rt, 4.2 Mohm of long high_po
 xmtd vtp vtp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrt1 vtp rt1 vssa sky130_fd_pr__res_high_po w=0.35 l=500
 xrt2 rt1 rt2 vssa sky130_fd_pr__res_high_po w=0.35 l=500
@@ -80,9 +81,9 @@ xmx1 dx p cs cs sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps
 xmx2 dx p cs cs sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmy1 g vth cs cs sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmy2 g vth cs cs sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* loads: 0.75 Mohm under each source cuts their gm fourfold, and with it the
+* loads: 0.45 Mohm under each source cuts their gm threefold, and with it the
 * weight of their mismatch against the pair's (2 mV of offset without); lvt
-* and wide, so that dx stays 0.18 V below the tail at ff, 85 C
+* and wide, so that dx stays well below the tail at ff, 85 C
 xnl1 dx dx sl vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnl2 g dx sr vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrdl1 sl dl1 vssa sky130_fd_pr__res_high_po w=0.35 l=148
@@ -100,6 +101,7 @@ xmb p vtp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58
 xmn p g vssa vssa sky130_fd_pr__nfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * Cc 2 pF: the loop crosses near 0.35 MHz, below the loads' pole (0.45 us)
 xcc g p sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+* 5 pF on p: the switch tree's charge at a code step moves p by 1 mV, not 3
 xcp p vssa sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 cw_p p vssa 20f $ wire estimate: 100 um of met1 to the string
 .ends pivot

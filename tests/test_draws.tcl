@@ -35,7 +35,7 @@ file mkdir $work
 set lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
 set kit [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 set fh [open [file join $work netlist.spice] w]
-foreach cell {rseg ota bias dacstr refstr vcbuf strongarm} {
+foreach cell {rseg ota bias dacstr span pivot refstr vcbuf strongarm} {
     puts $fh ".include \"[file join $root cells $cell.sp]\""
 }
 puts $fh ".include \"$kit\""

@@ -263,6 +263,18 @@ proc bench::op_path {} {
     return "noopiter gminsteps=0"
 }
 
+# The transient decks' pseudo-transient, a .control line: 60 us with the
+# supplies ramped over the first 20 us, the same flags as bench::op_path.
+# ngspice's own (10 us, no ramp) ended before the span and pivot cells and
+# vcbuf had started (about 20 us), and then either failed with its step too
+# small (psrr_clocked, two draws in ten at tt) or left bias_ok at the logic's
+# threshold, where the first step of the transient failed with too many
+# analog and event-driven alternations (drift's calibration at 85 C at
+# ss_hot) (doc/failures.md).
+proc bench::op_ramp {} {
+    return "optran 0 0 1 100n 60u 20u"
+}
+
 proc bench::value {text name} {
     if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $text -> v] || ![string is double -strict $v]} {
         error "bench: the deck printed no number for $name"
@@ -399,7 +411,7 @@ proc bench::calibrate {{at {}} {stim {}} {deck_name {}}} {
         set lines [concat [list ".options method=gear klu rshunt=1e12 itl1=500 xtrtol=7 [bench::op_path]" \
             ".save v(cal_done) v(cal_err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)\
  v(xdut.cclk) v(rst_n) v(xdut.yp) v(xdut.yn)"] \
-            $steps [list ".control" "stop when v(cal_done) > $half" $tran \
+            $steps [list ".control" [bench::op_ramp] "stop when v(cal_done) > $half" $tran \
             "let n_hit = length(time) - 1" \
             "let t_search = time\[n_hit\]" \
             "let done_hit = v(cal_done)\[n_hit\]" \

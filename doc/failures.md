@@ -200,6 +200,68 @@ names the run that showed it (schematic level unless said).
   and 200 kohm with 6.1 pF 44.2 at ff_cold. The differential margins did not
   move (66.7 degrees or more).
 
+## The vc buffer matched for 0.7 mV settled too slowly, then started too slowly
+- Seen: the first vcbuf sized for a 0.7 mV offset sigma (1200 um2 input pair)
+  settled in 2.4..3.6 us against 2 us at all four corners (`signoff sim`
+  vcbuf_loop on ed8c135). The pair's gate charge flows through the DAC's
+  source resistance and puts a pole near 1..1.5 MHz in the loop, and the
+  output could be pulled down by only about 17 uA.
+- Degenerating the input pair cut the gate-charge effect but multiplied the
+  loads' share of the offset: 0.81..0.87 mV sigma (scratch mismatch runs).
+- Fix: a 1000 um2 pair on a 5 uA tail, a 4 pF lead capacitor across half the
+  divider, and an output sink whose gate is AC-coupled from the first stage.
+  Its gate was first biased through 150 Mohm, which the 10 us pseudo-transient
+  left at 0.96 V instead of 0.65 V: `cal` at tt read tau -11.0% (68466c8).
+  It is now biased through NMOS in triode (0.7..2.6 Mohm).
+- The bias lines of the folded cascode (about 16,000 um2 of gate on 0.5 uA)
+  took 30..40 us to settle after a supply step, so the cell is given two
+  start-up devices, and vcbuf_loop prints the settling from a supply step
+  (start_ns, 8.4..9.9 us at the four corners on 2c06182).
+- Result: vcbuf_offset sigma 0.436 mV at tt over the 10 draws (`signoff sim`
+  vcbuf_offset on 2c06182). Scratch runs of 120 draws put the sigma at
+  0.51..0.55 mV: the ten fixed draws fall low. vc's rejection of the supply
+  is 10..25 dB worse than the first cut's (scratch AC runs, -57 dB at 1 kHz
+  at tt); the filter's psrr rows hold.
+
+## The Thevenin pivot settled too slowly for the search
+- Seen: with the DAC's pivot taken from a divider of vref, the span current
+  could be only about a twentieth of the divider's, the taps sat at up to
+  1.1 Mohm, and vc needed about 2 us after a 32-LSB step at ss_hot. `cal` at
+  ss_hot read tau -3.04% (d48e5bc).
+- Fix: the pivot is held by its own loop (cell pivot), so the string runs on
+  a four times larger span current with a 2 kohm unit. `cal` at ss_hot then
+  read +0.63% (63f5017).
+- On the way: copies of the delta-Vbe current in weak inversion gave a span
+  ratio spread of 1.3% sigma (a copy's error goes as 1/T there), so they run
+  in strong inversion and dVbe is VT ln 72; the span OTA's tail, fed from the
+  core, latched it low in one draw at -20 C, so it is fed by a resistor; one
+  half unit bypassed at a time changed Rx's share of the current (half step
+  0.449 LSB at code 119), so there is a half unit at each end of the string.
+
+## Powering the replica down kicked its own common mode
+- Seen: pulling the replica OTA's rail to ground at cal_done moved vcmr by
+  +0.28/-0.20 V and vref by about 1 mV, because the wells of the OTA's CMFB
+  sense devices sit on that rail (scratch tuner deck at tt).
+- Fix: the OTA's bias is cut first and the rail's header opens about 1 us
+  later, with no pull-down. vcmr then moves -59 mV and vref -0.3 mV.
+- The filter's vcm followed vdda at about 0.88: the filter OTAs' sense wells
+  put about 24 pF between vcm and vdda against 3 pF to vssa, and `function`
+  at ff_cold read vcm_search 1.15 mV. 60 pF on vcm gives 0.47 mV.
+
+## The replica ran slow by its rcells' large-signal conductance
+- Seen: with the precharge taps equal to the input taps, tau_err_pct read
+  +0.80% at tt, +0.51 ff_cold, +0.92 ss_hot and +1.55 ss_cold (`signoff sim`
+  cal on b196d08); the replica's rcell conducts up to 2.5% more than a filter
+  rcell (g_ls_ratio 1.0254 at ff_cold).
+- Fix: the precharge taps sit at 1.020 times the input taps. `cal` on
+  b94ea95: -1.30% at tt, -1.10 ff_cold, -0.30 ss_hot, +0.27 ss_cold.
+
+## A clocked supply deck ran the machine out of memory
+- Seen: `make psrr-clocked` with five draws at once lost one draw to the
+  kernel's out-of-memory killer after 54 minutes: each clocked deck kept
+  every node and had grown to about 5 GB.
+- Fix: the deck keeps only the two outputs (ea44324).
+
 ## CI's report of the bench times crashed
 - Seen: .ci/run ended with a Python StopIteration after the sign-off run
   (CI's run of stop 3).

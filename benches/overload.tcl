@@ -42,7 +42,6 @@ foreach {name big} {over 0.2 plain 0.025} {
     set tran [join [list ".param lf_code=$code" \
         ".options reltol=1e-5 abstol=1e-13 vntol=1e-8 method=gear [bench::op_path]" \
         ".control" \
-        [bench::op_ramp] \
         "tran 2u [format %g $t_end] 0 2u" \
         "let vo = v(outp) - v(outn)" \
         "wrdata [file join $dir out_$name.txt] vo" \

@@ -23,7 +23,6 @@ foreach {name clock} [list clk [list clk running clk_start $t_on] still {clk low
         ".options method=gear klu rshunt=1e12 itl1=500 reltol=1e-5 vntol=1e-8 abstol=1e-13 [bench::op_path]" \
         ".save v(outp) v(outn)" \
         ".control" \
-        [bench::op_ramp] \
         "tran 1u [format %g $t_end] 0 2u" \
         "let vo = v(outp) - v(outn)" \
         "wrdata [file join $dir out_$name.txt] vo" \

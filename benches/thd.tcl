@@ -11,7 +11,6 @@ set tran [join [list \
     ".param lf_code=$code" \
     ".options reltol=1e-5 abstol=1e-13 vntol=1e-8 method=gear [bench::op_path]" \
     ".control" \
-    [bench::op_ramp] \
     "tran 2u 9.2m 0 2u" \
     "let vo = v(outp) - v(outn)" \
     "wrdata [file join $dir tone.txt] vo" \

@@ -204,7 +204,48 @@ proc bench::response {name code file {stim {}} {extra {}} {at {}}} {
 # its .vvp there). Only the measures named in may_fail may fail; the caller
 # then must not read them. Any error line, a non-zero exit or a failed
 # measure makes the bench fail: nothing is measured from a broken run.
+#
+# A deck that fails at its start (the pseudo-transient that stands in for its
+# operating point fails, or the transient's first steps do) runs again with a
+# longer pseudo-transient, 60 us and then 60 us with the supplies ramped over
+# its first 20 us, in copies named NAME_op1.sp and NAME_op2.sp beside it; a
+# line of the bench's output says so. ngspice's own 10 us ends before the
+# span and pivot cells and vcbuf have started (about 20 us). Each of the three
+# was the only one of them to pass in some deck: the default at ff_cold 85 C
+# (calibration), the second at ss_hot 85 C (calibration), the third in two
+# draws of psrr_clocked at tt (doc/failures.md).
 proc bench::run {path {may_fail {}} {minutes 30}} {
+    set tries [list {} "optran 0 0 1 100n 60u 0" "optran 0 0 1 100n 60u 20u"]
+    set deck $path
+    for {set k 0} {1} {incr k} {
+        if {![catch {bench::run_once $deck $may_fail $minutes} text]} {
+            if {$k > 0} {
+                puts "note: [file tail $path] ran with '[lindex $tries $k]' after failing at its start"
+            }
+            return $text
+        }
+        set message $text
+        set fh [open [file rootname $deck].log]
+        set log [read $fh]
+        close $fh
+        set start {Transient op failed|solution alternations|Timestep too small; time = [0-9.]+e-(0[7-9]|[1-9][0-9])}
+        if {$k + 1 >= [llength $tries] || ![regexp $start $log]} {
+            error $message
+        }
+        set fh [open $path]
+        set body [read $fh]
+        close $fh
+        if {![regsub -line {^\.control$} $body ".control\n[lindex $tries [expr {$k + 1}]]" body]} {
+            error $message
+        }
+        set deck [file rootname $path]_op[expr {$k + 1}].sp
+        set fh [open $deck w]
+        puts -nonewline $fh $body
+        close $fh
+    }
+}
+
+proc bench::run_once {path may_fail minutes} {
     set dir [file dirname $path]
     set log [file rootname $path].log
     set seconds [expr {int($minutes * 60)}]
@@ -261,18 +302,6 @@ proc bench::settle_op {} {
 # Skipping source stepping too froze another code in one draw.
 proc bench::op_path {} {
     return "noopiter gminsteps=0"
-}
-
-# The transient decks' pseudo-transient, a .control line: 60 us with the
-# supplies ramped over the first 20 us, the same flags as bench::op_path.
-# ngspice's own (10 us, no ramp) ended before the span and pivot cells and
-# vcbuf had started (about 20 us), and then either failed with its step too
-# small (psrr_clocked, two draws in ten at tt) or left bias_ok at the logic's
-# threshold, where the first step of the transient failed with too many
-# analog and event-driven alternations (drift's calibration at 85 C at
-# ss_hot) (doc/failures.md).
-proc bench::op_ramp {} {
-    return "optran 0 0 1 100n 60u 20u"
 }
 
 proc bench::value {text name} {
@@ -411,7 +440,7 @@ proc bench::calibrate {{at {}} {stim {}} {deck_name {}}} {
         set lines [concat [list ".options method=gear klu rshunt=1e12 itl1=500 xtrtol=7 [bench::op_path]" \
             ".save v(cal_done) v(cal_err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)\
  v(xdut.cclk) v(rst_n) v(xdut.yp) v(xdut.yn)"] \
-            $steps [list ".control" [bench::op_ramp] "stop when v(cal_done) > $half" $tran \
+            $steps [list ".control" "stop when v(cal_done) > $half" $tran \
             "let n_hit = length(time) - 1" \
             "let t_search = time\[n_hit\]" \
             "let done_hit = v(cal_done)\[n_hit\]" \

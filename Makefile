@@ -21,7 +21,7 @@ CONFIG := signoff/ruftune.toml
 PYTHON ?= python3
 VVP := build/rtl/ruftune_cosim.vvp
 
-.PHONY: all rtl sim test signoff check synth dacstr drift results plots clean drift-mismatch psrr-clocked crossings review-r2 review-r5 review-r10 psrr-mismatch
+.PHONY: all rtl sim test signoff check synth dacstr results plots clean drift-mismatch psrr-clocked crossings review-r2 review-r5 review-r10 psrr-mismatch
 
 all: rtl
 
@@ -63,11 +63,6 @@ plots:
 
 clean:
 	rm -rf build
-
-# The second review's case 1: the rcell's resistance at a frozen vc over
-# temperature (calibrated at 85 C, run at -20 C): a recorded run, no row.
-drift:
-	signoff sim $(CONFIG) temp_drift --corner ss_hot
 
 # Recorded runs, outside CI (results in doc/, with the run named).
 JOBS ?= 8

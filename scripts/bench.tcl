@@ -206,21 +206,25 @@ proc bench::response {name code file {stim {}} {extra {}} {at {}}} {
 # measure makes the bench fail: nothing is measured from a broken run.
 #
 # A deck that fails at its start (the pseudo-transient that stands in for its
-# operating point fails, or the transient's first steps do) runs again with a
-# longer pseudo-transient, 60 us and then 60 us with the supplies ramped over
-# its first 20 us, in copies named NAME_op1.sp and NAME_op2.sp beside it; a
-# line of the bench's output says so. ngspice's own 10 us ends before the
-# span and pivot cells and vcbuf have started (about 20 us). Each of the three
-# was the only one of them to pass in some deck: the default at ff_cold 85 C
-# (calibration), the second at ss_hot 85 C (calibration), the third in two
-# draws of psrr_clocked at tt (doc/failures.md).
+# operating point fails, or the transient's first steps do) runs again in a
+# copy beside it (NAME_op1.sp ...): without the 1e12 ohm shunts, then with a
+# 60 us pseudo-transient, then with the supplies ramped over its first 20 us;
+# a line of the bench's output says which ran. ngspice's own pseudo-transient
+# (10 us) ends before the span and pivot cells and vcbuf have started (about
+# 20 us), and which numerical path got through a deck's start differed from
+# deck to deck: the calibration at 85 C at ff_cold passed only without the
+# shunts (or without KLU), the one at 85 C at ss_hot with the 60 us
+# pseudo-transient, two draws of psrr_clocked at tt with the ramp
+# (doc/failures.md). A deck that fails later, or every way, still fails.
 proc bench::run {path {may_fail {}} {minutes 30}} {
-    set tries [list {} "optran 0 0 1 100n 60u 0" "optran 0 0 1 100n 60u 20u"]
+    set tries [list {} {{ rshunt=1e12} {}} [list {^\.control$} ".control\noptran 0 0 1 100n 60u 0"] \
+        [list {^\.control$} ".control\noptran 0 0 1 100n 60u 20u"]]
+    set start {Transient op failed|solution alternations|Timestep too small; time = [0-9.]+e-(0[7-9]|[1-9][0-9])}
     set deck $path
     for {set k 0} {1} {incr k} {
         if {![catch {bench::run_once $deck $may_fail $minutes} text]} {
             if {$k > 0} {
-                puts "note: [file tail $path] ran with '[lindex $tries $k]' after failing at its start"
+                puts "note: [file tail $path] ran as [file tail $deck] ([lindex $tries $k]) after failing at its start"
             }
             return $text
         }
@@ -228,19 +232,26 @@ proc bench::run {path {may_fail {}} {minutes 30}} {
         set fh [open [file rootname $deck].log]
         set log [read $fh]
         close $fh
-        set start {Transient op failed|solution alternations|Timestep too small; time = [0-9.]+e-(0[7-9]|[1-9][0-9])}
         if {$k + 1 >= [llength $tries] || ![regexp $start $log]} {
             error $message
         }
         set fh [open $path]
         set body [read $fh]
         close $fh
-        if {![regsub -line {^\.control$} $body ".control\n[lindex $tries [expr {$k + 1}]]" body]} {
+        # the next try that changes this deck
+        while {$k + 1 < [llength $tries]} {
+            lassign [lindex $tries [expr {$k + 1}]] pattern replacement
+            if {[regsub -line -all $pattern $body $replacement changed]} {
+                break
+            }
+            incr k
+        }
+        if {$k + 1 >= [llength $tries]} {
             error $message
         }
         set deck [file rootname $path]_op[expr {$k + 1}].sp
         set fh [open $deck w]
-        puts -nonewline $fh $body
+        puts -nonewline $fh $changed
         close $fh
     }
 }

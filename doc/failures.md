@@ -262,6 +262,27 @@ names the run that showed it (schematic level unless said).
   every node and had grown to about 5 GB.
 - Fix: the deck keeps only the two outputs (ea44324).
 
+## Decks failed at their start once the DAC had start-up of its own
+- Seen: after the span, pivot and new vcbuf cells were merged, three decks
+  failed before their first microsecond. `drift` at ss_hot: the calibration
+  at 85 C stopped with too many analog and event-driven alternations at
+  bias_ok's bridge (`signoff sim` drift on 4fcc1a8 merged with the DAC, and
+  again on the merged main). Two of the first six draws of `make
+  psrr-clocked` at tt (ea44324): the pseudo-transient failed with its step
+  too small. With every transient deck given a 60 us pseudo-transient, the
+  calibration at 85 C at ff_cold failed instead, its step too small at 1 ns
+  at the span cell's pnp.
+- Cause: ngspice stands a 10 us pseudo-transient in for the operating point
+  of these decks, and the span and pivot cells and vcbuf need about 20 us to
+  start, so each deck began from a state that was still moving; which
+  numerical path got through it differed from deck to deck. Scratch copies of
+  the failing decks: the ss_hot calibration passed with a 60 us
+  pseudo-transient, the psrr_clocked draw only with the supplies ramped over
+  its first 20 us.
+- Fix: bench::run runs a deck that fails at its start again with the 60 us
+  pseudo-transient, then with the ramped one, and the bench's output says
+  so. A deck that fails later, or all three ways, still fails.
+
 ## CI's report of the bench times crashed
 - Seen: .ci/run ended with a Python StopIteration after the sign-off run
   (CI's run of stop 3).

@@ -20,7 +20,7 @@ a schematic figure. Not met yet, or not built yet: see `signoff/pending`.
 | inp, inn | in | common mode vcm +- 1 mV; 400 mVpp differential full scale | from the preamplifier, 1 kohm per side |
 | vcm | out | 0.35 V | the filter's common mode, for the preamplifier's common-mode input (a gate, about 1 pF); no DC load |
 | outp, outn | out | common mode 0.35 V, 400 mVpp differential full scale | into the ADC's 2 pF per side |
-| vref | in | 1.2 V | from a bandgap buffer (1 kohm); about 10 uA into the two strings (2 uA the DAC's, 8 uA refstr's, by their design in cells/dacstr.sp and cells/refstr.sp) |
+| vref | in | 1.2 V | from a bandgap buffer (1 kohm); about 10 uA into refstr's two strings and the DAC pivot's divider (9.0 uA and 0.55 uA at tt, scratch DC runs of the two cells, schematic) |
 | clk | in | 1 MHz, rail to rail | the calibration's time base: R C is set to 6 clock periods, so the edge follows the clock's frequency |
 | rst_n | in | active low | **raise it only after vdda is at least 1.62 V and vref has settled** (see below); low again and high starts a new calibration |
 | cal_done | out | rail to rail | high once the code is frozen |
@@ -37,11 +37,13 @@ Rules of use:
   1.62 V. bias_ok rose at
   1.462 (ss_hot) .. 1.501 V (ff_cold) and fell 26..27 mV lower (bench
   `startup`, schematic, the whole sign-off run of 2026-12-24).
-- The frozen code does not follow temperature: a part calibrated hot and run
-  cold moves its edge well outside +-6% (recorded run `make drift`, schematic,
-  ss_hot: the rcell's resistance -31.8% from 85 C to -20 C). Until a
-  temperature-tracking vc is built (`signoff/pending`, temp_drift), reset and
-  recalibrate after a temperature change of more than a few kelvin.
+- The code is found once and holds over -20..85 C: vc itself follows
+  temperature as vc = 0.97 V + S(code) (T / 300.15 K)^1.2, the law that holds
+  an rcell's resistance at every process corner. The DAC's span above its
+  0.485 V pivot comes from a delta-Vbe current defined across units of its
+  own string, less a flat part (cells span.sp and pivot.sp). A part
+  calibrated at one end of the range and run at the other is checked by the
+  drift rows (see the results table).
 - The input common mode must follow vcm within +-1 mV: the rcells'
   conductance follows the common mode of their ends (design review R1; rows
   edge_cm_hi and edge_cm_lo at ff_cold).
@@ -100,10 +102,12 @@ README's table names (tt unless said):
 | ota | cells/ota.sp | fully differential two-stage Miller OTA, PMOS lvt input, continuous CMFB to vcm, about 35 uA (at tt, the designer's run in cells/ota.sp) |
 | t1, t2, t3, filter | cells/t1.sp ... | Tow-Thomas biquads with feed-forward notch, the lossy integrator, the cascade |
 | bias | cells/bias.sp | self-biased reference with start-up and bias_ok, seven 1 uA outputs |
-| dacstr | cells/dacstr.sp (typed by cells/gen_dacstr.py) | 7-bit res_high_po string and switch tree, two switched half units for the mid-step |
-| refstr | cells/refstr.sp | vcm and the replica's taps, its own string |
+| dacstr | cells/dacstr.sp (typed by cells/gen_dacstr.tcl) | 7-bit res_high_po string fed by the span current above the pivot, switch tree, two switched half units for the mid-step |
+| span | cells/span.sp | the DAC's span current: a delta-Vbe current across units of the string, less a flat part, so the span follows (T / 300.15 K)^1.2 |
+| pivot | cells/pivot.sp | holds the string's foot at 0.485 V from a divider of vref, with its own loop |
+| refstr | cells/refstr.sp | two strings: vcm for the filter and the pin, and vcmr with the replica's taps |
 | vcbuf | cells/vcbuf.sp | gain-2 buffer from the DAC to vc |
-| replica | cells/replica.sp | the replica integrator: six rcell segment pairs, 1.4286 pF, one filter OTA |
+| replica | cells/replica.sp | the replica integrator: six rcell segment pairs, 1.5714 pF, one filter OTA on its own switched rail, powered down after calibration |
 | strongarm | cells/strongarm.sp | StrongARM latch comparator, PMOS input, SR latch |
 | ruftune | cells/ruftune.sp | the tuner (bias, strings, vcbuf, replica, comparator, kit cells, the logic) and the filter |
 | logic | rtl/ruftune_ctrl.sv | synchroniser, binary search, freeze, power-down, clock gate |

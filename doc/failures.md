@@ -271,17 +271,23 @@ names the run that showed it (schematic level unless said).
   psrr-clocked` at tt (ea44324): the pseudo-transient failed with its step
   too small. With every transient deck given a 60 us pseudo-transient, the
   calibration at 85 C at ff_cold failed instead, its step too small at 1 ns
-  at the span cell's pnp.
+  at the span cell's pnp; it failed so with ngspice's own pseudo-transient
+  too once the replica's power-down had landed.
 - Cause: ngspice stands a 10 us pseudo-transient in for the operating point
   of these decks, and the span and pivot cells and vcbuf need about 20 us to
   start, so each deck began from a state that was still moving; which
   numerical path got through it differed from deck to deck. Scratch copies of
-  the failing decks: the ss_hot calibration passed with a 60 us
-  pseudo-transient, the psrr_clocked draw only with the supplies ramped over
-  its first 20 us.
-- Fix: bench::run runs a deck that fails at its start again with the 60 us
-  pseudo-transient, then with the ramped one, and the bench's output says
-  so. A deck that fails later, or all three ways, still fails.
+  the failing decks (run with the sign-off's own ngspice settings): the
+  ss_hot calibration passed with a 60 us pseudo-transient, the psrr_clocked
+  draw only with the supplies ramped over its first 20 us, and the ff_cold
+  calibration with 1 fF from every node to ground (ngspice's cshunt), with
+  gmin 1e-11, or without KLU (longer or ramped pseudo-transients, itl4 = 100,
+  trapezoidal integration and dropping the 1e12 ohm shunts all failed
+  there).
+- Fix: bench::run runs a deck that fails at its start again with the 1 fF,
+  then with the 60 us pseudo-transient, then with the ramped one, and the
+  bench's output says which ran. A deck that fails later, or every way,
+  still fails.
 
 ## CI's report of the bench times crashed
 - Seen: .ci/run ended with a Python StopIteration after the sign-off run

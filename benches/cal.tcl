@@ -64,6 +64,7 @@ if {$slope <= 0} {
 set tau [expr {0.5 * ($r1 + $r2) / $slope}]
 bench::figure tau_us [expr {$tau * 1e6}]
 bench::figure tau_err_pct [expr {($tau / 6e-6 - 1) * 100}]
+bench::figure vc_v $vc_on
 bench::figure ota_gain_db [expr {20 * log10(abs(($v2 - $v1) / ($x2 - $x1)))}]
 
 # The rcell's conductance in the ramp over the filter's small-signal one.

@@ -46,7 +46,9 @@ First review of the plan
      - Rows tau and tau_mismatch (``cal``, every corner and sample).
        ``make review-r2`` plants a known offset in the replica's OTA in a
        copy and compares the shift in tau_err_pct with the one expected:
-       REVIEW_R2_RESULT.
+       a 6 mV offset moved tau_err_pct from -1.295% to
+       +0.753% at tt (code 56 to 54), +2.048% against the +2.000% expected
+       from Vos/Vin (`make review-r2` on b94ea95, schematic).
    * - R3
      - A 0.4 V differential threshold needs twice the OTA's swing.
      - high
@@ -159,7 +161,10 @@ Second round, on the first cut and the revised vc path
      - A frozen vc does not hold the edge over temperature: at ss_hot the
        rcell moves -31.8% from 85 C to -20 C.
      - high
-     - S1_FIX
+     - vc = 0.97 V + S(code) (T / 300.15 K)^1.2: the DAC's string hangs
+       from a 0.485 V pivot held by its own loop (cell pivot) and carries a
+       delta-Vbe current defined across units of the string, less a flat
+       part (cell span), so its span follows the law.
      - Rows drift_edge_hot_cold, drift_ripple_hot_cold, drift_edge_cold_hot
        and drift_ripple_cold_hot (bench ``drift``, ss_hot and ff_cold);
        ``make drift-mismatch`` over the mismatch run: S1_RUN.
@@ -175,14 +180,20 @@ Second round, on the first cut and the revised vc path
      - The replica measures a large-signal conductance, so the filter ran 3%
        slow at ff_cold.
      - medium
-     - S3_FIX
+     - The replica's precharge taps sit at 1.020 times its input taps,
+       which centres the typical tau error and the large-signal part
+       (``cal`` on b94ea95: tau_err_pct -1.30% at tt, -1.10 ff_cold, -0.30
+       ss_hot, +0.27 ss_cold; g_ls_ratio 1.004 at tt, 1.025 at ff_cold).
      - ``cal`` prints ``g_ls_ratio``; rows tau and tau_mismatch; ``ac``'s edge
        at every corner with its margin.
    * - S4
      - The replica's OTA stayed powered and kicked the filter's vcm by 28 mV
        at every trial.
      - high
-     - S4_FIX
+     - After cal_done the replica OTA's bias is cut and its rail's header
+       opens about 1 us later; its common mode comes from its own tap
+       (vcmr) on a second string of ``refstr``; vcm carries 60 pF against
+       the supply's steps through the CMFB sense wells.
      - ``function`` prints vcm_search_mv, vcm_off_mv, out_settle_ms, and
        idd_ua after power-down: S4_RUN.
    * - S5
@@ -205,17 +216,23 @@ Second round, on the first cut and the revised vc path
      - medium
      - Sized for 1.1 times the overdrive, so ss_hot's vc stays near 1.40 V
        and ff_cold reaches about 1.08 V; THD is helped by swing instead.
-     - ``cal`` prints vc at every corner and sample (rows vc_range).
+     - ``cal`` prints vc at the frozen code at every corner and sample (row vc_window, 1.00..1.45 V).
    * - V2
      - A current that grows as T^1.2 does not give a span that does, because
        res_high_po's body moves +4.8%.
      - high
-     - V2_FIX
+     - The span current is a delta-Vbe current across a chain of the
+       string's own unit, less a flat part, so I R follows T and the
+       resistor's tempco cancels (cell span; the residue of the linear law
+       against (T / 300.15)^1.2 is -0.36% at both ends).
      - Rows span_err_cold and span_err_hot (``dac``, every corner).
    * - V3
      - vcbuf's offset is a pivot error that one calibration can't remove.
      - high
-     - V3_FIX
+     - vcbuf's input pair is 1000 um2 a side with the loads' share kept low
+       (vcbuf_offset sigma 0.436 mV on 2c06182, 10 draws at tt), and the
+       pivot loop's own offset is in row dac_pivot (0.586 mV sigma at the
+       DAC on 2bcf4bc, 10 draws at tt; limit 0.75 mV, 1.5 mV at vc).
      - Rows vcbuf_offset and dac_pivot (sigma over the mismatch run at tt);
        ``make drift-mismatch``.
    * - V4

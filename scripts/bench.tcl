@@ -225,7 +225,8 @@ proc bench::run {path {may_fail {}} {minutes 30}} {
     for {set k 0} {1} {incr k} {
         if {![catch {bench::run_once $deck $may_fail $minutes} text]} {
             if {$k > 0} {
-                puts "note: [file tail $path] ran as [file tail $deck] ([lindex $tries $k]) after failing at its start"
+                puts "note: [file tail $path] failed at its start and ran as [file tail $deck],\
+ with '[string map {\n { }} [lindex $tries $k 1]]'"
             }
             return $text
         }

@@ -207,18 +207,19 @@ proc bench::response {name code file {stim {}} {extra {}} {at {}}} {
 #
 # A deck that fails at its start (the pseudo-transient that stands in for its
 # operating point fails, or the transient's first steps do) runs again in a
-# copy beside it (NAME_op1.sp ...): with 1 fF from every node to ground, then
-# with a 60 us pseudo-transient, then with the supplies ramped over its first
-# 20 us;
+# copy beside it (NAME_op1.sp ...): with ngspice's own sparse solver in place
+# of KLU, then with a 60 us pseudo-transient, then with the supplies ramped
+# over its first 20 us;
 # a line of the bench's output says which ran. ngspice's own pseudo-transient
 # (10 us) ends before the span and pivot cells and vcbuf have started (about
 # 20 us), and which numerical path got through a deck's start differed from
-# deck to deck: the calibration at 85 C at ff_cold passed only with the
-# 1 fF (or without KLU), the one at 85 C at ss_hot with the 60 us
+# deck to deck: the calibrations at 85 C at ff_cold and at -20 C at ss_hot
+# passed only without KLU (the pnp of the span cell stopped the first step,
+# 1 ns, in every other way), the one at 85 C at ss_hot with the 60 us
 # pseudo-transient, two draws of psrr_clocked at tt with the ramp
 # (doc/failures.md). A deck that fails later, or every way, still fails.
 proc bench::run {path {may_fail {}} {minutes 30}} {
-    set tries [list {} {{^(\.options .*)$} {\1 cshunt=1e-15}} [list {^\.control$} ".control\noptran 0 0 1 100n 60u 0"] \
+    set tries [list {} {{^(\.options .*) klu } {\1 }} [list {^\.control$} ".control\noptran 0 0 1 100n 60u 0"] \
         [list {^\.control$} ".control\noptran 0 0 1 100n 60u 20u"]]
     set start {Transient op failed|solution alternations|Timestep too small; time = [0-9.]+e-(0[7-9]|[1-9][0-9])}
     set deck $path

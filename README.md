@@ -11,9 +11,10 @@ replica integrator (master-slave tuning): no clock reaches the signal path.
  inp/inn -> T1 (Tow-Thomas + notch) -> T2 (same form) -> T3 (pole) -> outp/outn
               2 OTAs, rcells, MIM        2 OTAs            1 OTA
                  ^ vc: the common gate of every rcell       ^ vcm (0.35 V): every CMFB's reference, an output
- vref -> dacstr (7-bit res_high_po string, mid-step) -> vcbuf (x2) -> vc
- vref -> refstr: vcm, the replica's input and precharge taps
-         replica integrator (1 rcell, 1 C, 1 filter OTA) -> StrongARM -> cmp
+ span (delta-Vbe less a flat part) -> dacstr (7-bit string above the pivot, mid-step) -> vcbuf (x2) -> vc
+ vref -> pivot (0.485 V, own loop) -> the string's foot
+ vref -> refstr: vcm; vcmr and the replica's input and precharge taps
+         replica integrator (1 rcell, 1 C, 1 filter OTA, powered down after) -> StrongARM -> cmp
  clk -> kit clock buffer -> kit ICG -> logic (SystemVerilog: sync, SAR, freeze, clock gate)
  bias: self-biased reference with start-up -> every OTA and vcbuf; bias_ok -> logic
 ```

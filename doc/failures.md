@@ -280,14 +280,18 @@ names the run that showed it (schematic level unless said).
   the failing decks (run with the sign-off's own ngspice settings): the
   ss_hot calibration passed with a 60 us pseudo-transient, the psrr_clocked
   draw only with the supplies ramped over its first 20 us, and the ff_cold
-  calibration with 1 fF from every node to ground (ngspice's cshunt), with
-  gmin 1e-11, or without KLU (longer or ramped pseudo-transients, itl4 = 100,
-  trapezoidal integration and dropping the 1e12 ohm shunts all failed
-  there).
-- Fix: bench::run runs a deck that fails at its start again with the 1 fF,
-  then with the 60 us pseudo-transient, then with the ramped one, and the
-  bench's output says which ran. A deck that fails later, or every way,
-  still fails.
+  calibration with ngspice's own sparse solver in place of KLU (longer or
+  ramped pseudo-transients, itl4 = 100, trapezoidal integration and
+  dropping the 1e12 ohm shunts all failed there; 1 fF from every node got
+  past the start but ran over 14 minutes). CI's run of d7a67ee then showed
+  the same stop at the span cell's pnp at the first step (1 ns) in the
+  calibrations of ac at ss_cold and of psrr's first draw at tt, and the
+  sparse solver got those, and the calibration at -20 C at ss_hot, past
+  their start too (scratch copies of the decks).
+- Fix: bench::run runs a deck that fails at its start again with the sparse
+  solver, then with the 60 us pseudo-transient, then with the ramped one,
+  and the bench's output says which ran. A deck that fails later, or every
+  way, still fails.
 
 ## CI's report of the bench times crashed
 - Seen: .ci/run ended with a Python StopIteration after the sign-off run

@@ -69,24 +69,22 @@ JOBS ?= 8
 CROSSINGS := ff_hot_lowv ss_cold_rclow ff_hot_rchigh tt_lowv tt_highv
 CROSSING_BENCHES := dac vcbuf_loop startup ota_loop cal ac
 
-drift-mismatch: rtl
-	mkdir -p build/signoff
-	for corner in ss_hot ff_cold; do \
-	    signoff sim $(CONFIG) drift --corner $$corner --samples 10 -j $(JOBS) --out build/signoff/drift_mismatch.$$corner \
-	        > build/signoff/drift_mismatch.$$corner.log 2>&1; \
-	    tail -n 6 build/signoff/drift_mismatch.$$corner.log; \
+# BENCH over the 10-draw mismatch run at each of CORNERS
+mismatch = mkdir -p build/signoff; \
+	for corner in $(2); do \
+	    signoff sim $(CONFIG) $(1) --corner $$corner --samples 10 -j $(JOBS) --out build/signoff/$(1)_mismatch.$$corner \
+	        > build/signoff/$(1)_mismatch.$$corner.log 2>&1; \
+	    tail -n 6 build/signoff/$(1)_mismatch.$$corner.log; \
 	done
+
+drift-mismatch: rtl
+	$(call mismatch,drift,ss_hot ff_cold)
 
 psrr-clocked: rtl
 	signoff sim $(CONFIG) psrr_clocked --corner tt --samples 10 -j $(JOBS) --out build/signoff/psrr_clocked
 
 psrr-mismatch: rtl
-	mkdir -p build/signoff
-	for corner in ss_cold ff_cold; do \
-	    signoff sim $(CONFIG) psrr --corner $$corner --samples 10 -j $(JOBS) --out build/signoff/psrr_mismatch.$$corner \
-	        > build/signoff/psrr_mismatch.$$corner.log 2>&1; \
-	    tail -n 6 build/signoff/psrr_mismatch.$$corner.log; \
-	done
+	$(call mismatch,psrr,ss_cold ff_cold)
 
 crossings: rtl
 	mkdir -p build/crossings

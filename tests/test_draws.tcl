@@ -11,18 +11,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts bench.tcl]
 
-set passed 0
-set failed 0
-proc check {name ok {detail ""}} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "pass  $name"
-    } else {
-        incr failed
-        puts "FAIL  $name $detail"
-    }
-}
+source [file join $root tests check.tcl]
 
 if {![info exists ::env(PDK_ROOT)]} {
     puts "FAIL  PDK_ROOT is not set"

@@ -6,25 +6,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts meas.tcl]
 
-set passed 0
-set failed 0
-proc check {name ok {detail ""}} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "pass  $name"
-    } else {
-        incr failed
-        puts "FAIL  $name $detail"
-    }
-}
-proc fails_with {name script pattern} {
-    if {[catch {uplevel 1 $script} message]} {
-        check $name [string match $pattern $message] "(said: $message)"
-    } else {
-        check $name 0 "(gave $message, expected an error like '$pattern')"
-    }
-}
+source [file join $root tests check.tcl]
 
 # The ideal response, typed from the specification's coefficients
 # (Filter synthesis: T1, T2, T3 and the gains k1 k2 k3), scaled to 3,400 Hz.

@@ -8,25 +8,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts bench.tcl]
 
-set passed 0
-set failed 0
-proc check {name ok {detail ""}} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "pass  $name"
-    } else {
-        incr failed
-        puts "FAIL  $name $detail"
-    }
-}
-proc fails_with {name script pattern} {
-    if {[catch {uplevel 1 $script} message]} {
-        check $name [string match $pattern $message] "(said: $message)"
-    } else {
-        check $name 0 "(gave $message, expected an error like '$pattern')"
-    }
-}
+source [file join $root tests check.tcl]
 proc near {a b tol} {
     expr {abs($a - $b) <= $tol}
 }

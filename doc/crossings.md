@@ -1,0 +1,57 @@
+# Corner crossings
+
+The specification's four corners cover process and temperature at one
+supply each. We also ran each block's shortest bench once at the crossings
+that the specification names: ff at 85 C and 1.62 V, ss at -20 C with R and C
+low, ff at 85 C with R and C high, and tt at 1.62 and 1.98 V. The corners are
+in `benches/crossings.toml` (the project's configuration with five more
+corners), and `make crossings` runs the benches there. These are recorded
+runs, schematic level, outside CI. Each table names the commit it ran on; a
+block changed after that commit is run again on the later one.
+
+## OTA loops and bias start-up
+
+`ota_loop` and `startup`, on 9aac49e (the OTA and the bias block have not
+changed since). Margins are the least over the five OTA positions and the
+codes 8, 64 and 119; the bias current is the least of its seven outputs.
+
+| crossing | pm_dm (deg) | pm_cm (deg) | bias current (uA) | bias_ok rises / falls (V) | startup |
+|---|---|---|---|---|---|
+| ff, 85 C, 1.62 V | 61.4 | **47.6** | 1.415 | 1.491 / 1.465 | met |
+| ss, -20 C, RC low | 66.7 | 57.8 | 1.093 | **1.562** / 1.535 | met |
+| ff, 85 C, RC high | 55.6 | 57.9 | 0.937 | 1.398 / 1.374 | met |
+| tt, 1.62 V | 66.1 | 58.4 | 1.011 | 1.482 / 1.455 | met |
+| tt, 1.98 V | 63.9 | 58.3 | 1.032 | 1.483 / 1.457 | met |
+
+Every margin meets the specification's 45 degrees. The common-mode margin at
+ff, 85 C, 1.62 V (47.6 degrees, T1's first OTA) is under the project's own
+50 degrees, which row ota_pm_cm_margin holds at the four corners. A scratch
+copy with Rc at 150 kohm gave 46.0 degrees there, so the fix is not a simple
+retune of the CMFB's PI, and the case is listed in `signoff/pending`
+(crossing_ota_cm). bias_ok rises at 1.562 V at ss, -20 C with R and C low,
+above the 1.46..1.50 V of the four corners and still under 1.62 V.
+
+## vcbuf
+
+`vcbuf_loop`, on 4fcc1a8 (vcbuf has not changed since).
+
+| crossing | pm (deg) | DC loop gain, code 8 (dB) | slowest large step (ns) | start from a supply step (ns) |
+|---|---|---|---|---|
+| ff, 85 C, 1.62 V | 52.4 | 38.9 | **2,073** | 8,588 |
+| ss, -20 C, RC low | 59.5 | 81.1 | 1,437 | 8,193 |
+| ff, 85 C, RC high | 57.6 | 37.6 | 1,870 | 9,131 |
+| tt, 1.62 V | 60.6 | 73.7 | 1,626 | 8,737 |
+| tt, 1.98 V | 60.3 | 73.2 | 1,584 | 9,908 |
+
+The large step to the top code at ff, 85 C, 1.62 V settles in 2,073 ns,
+over the 2 us that vcbuf is sized for (the precharge of a trial). It is
+listed in `signoff/pending` (crossing_vcbuf_settle). The loop gain at ff and
+85 C is low (38..39 dB), and vc lands 13 mV (RC low) and 16 mV (RC high)
+above twice its input at the bottom of the range (tt: 1 mV). The calibration
+takes that in, but a part of it that moves with temperature is a pivot error
+after a temperature step; the drift rows at ss_hot and ff_cold carry it, and
+no crossing ran the drift bench.
+
+## DAC, calibration and response
+
+CROSSINGS_REST

@@ -206,28 +206,30 @@ proc bench::response {name code file {stim {}} {extra {}} {at {}}} {
 # measure makes the bench fail: nothing is measured from a broken run.
 #
 # A deck that fails at its start (the pseudo-transient that stands in for its
-# operating point fails, or the transient's first steps do) runs again in a
-# copy beside it (NAME_op1.sp ...): with ngspice's own sparse solver in place
-# of KLU, then with a 60 us pseudo-transient, then with the supplies ramped
-# over its first 20 us;
-# a line of the bench's output says which ran. ngspice's own pseudo-transient
-# (10 us) ends before the span and pivot cells and vcbuf have started (about
-# 20 us), and which numerical path got through a deck's start differed from
-# deck to deck: the calibrations at 85 C at ff_cold and at -20 C at ss_hot
-# passed only without KLU (the pnp of the span cell stopped the first step,
-# 1 ns, in every other way), the one at 85 C at ss_hot with the 60 us
-# pseudo-transient, two draws of psrr_clocked at tt with the ramp
-# (doc/failures.md). A deck that fails later, or every way, still fails.
+# operating point fails, or the transient's first steps do) runs again in
+# copies beside it (NAME_op1.sp ...), each with one change: the logic's
+# outputs at 0 V until its first event (not half the supply), ngspice's own
+# sparse solver in place of KLU, both, a 60 us pseudo-transient, and one with
+# the supplies ramped over its first 20 us. A line of the bench's output says
+# which ran. ngspice's own pseudo-transient (10 us) ends before the span and
+# pivot cells and vcbuf have started (about 20 us), and which way got a deck
+# past its start differed from deck to deck (doc/failures.md): where bias_ok
+# sat at the logic's threshold (too many analog and event-driven
+# alternations), the outputs at 0 V; where the span cell's pnp stopped the
+# first step, the sparse solver; the 60 us and the ramp in other decks. A
+# deck that fails later, or every way, still fails.
 proc bench::run {path {may_fail {}} {minutes 30}} {
-    set tries [list {} {{^(\.options .*) klu } {\1 }} [list {^\.control$} ".control\noptran 0 0 1 100n 60u 0"] \
-        [list {^\.control$} ".control\noptran 0 0 1 100n 60u 20u"]]
+    set undef {{out_undef=\{vdd/2\}} {out_undef=0}}
+    set sparse {{^(\.options .*) klu } {\1 }}
+    set tries [list {} [list $undef] [list $sparse] [list $undef $sparse] \
+        [list [list {^\.control$} ".control\noptran 0 0 1 100n 60u 0"]] \
+        [list [list {^\.control$} ".control\noptran 0 0 1 100n 60u 20u"]]]
     set start {Transient op failed|solution alternations|Timestep too small; time = [0-9.]+e-(0[7-9]|[1-9][0-9])}
     set deck $path
     for {set k 0} {1} {incr k} {
         if {![catch {bench::run_once $deck $may_fail $minutes} text]} {
             if {$k > 0} {
-                puts "note: [file tail $path] failed at its start and ran as [file tail $deck],\
- with '[string map {\n { }} [lindex $tries $k 1]]'"
+                puts "note: [file tail $path] failed at its start and ran as [file tail $deck]"
             }
             return $text
         }
@@ -235,27 +237,35 @@ proc bench::run {path {may_fail {}} {minutes 30}} {
         set fh [open [file rootname $deck].log]
         set log [read $fh]
         close $fh
-        if {$k + 1 >= [llength $tries] || ![regexp $start $log]} {
+        if {![regexp $start $log]} {
             error $message
         }
         set fh [open $path]
         set body [read $fh]
         close $fh
-        # the next try that changes this deck
-        while {$k + 1 < [llength $tries]} {
-            lassign [lindex $tries [expr {$k + 1}]] pattern replacement
-            if {[regsub -line -all $pattern $body $replacement changed]} {
+        # the next try whose every change applies to this deck
+        set changed {}
+        while {[incr k] < [llength $tries]} {
+            set changed $body
+            foreach edit [lindex $tries $k] {
+                lassign $edit pattern replacement
+                if {![regsub -line -all $pattern $changed $replacement changed]} {
+                    set changed {}
+                    break
+                }
+            }
+            if {$changed ne {}} {
                 break
             }
-            incr k
         }
-        if {$k + 1 >= [llength $tries]} {
+        if {$changed eq {}} {
             error $message
         }
-        set deck [file rootname $path]_op[expr {$k + 1}].sp
+        set deck [file rootname $path]_op$k.sp
         set fh [open $deck w]
         puts -nonewline $fh $changed
         close $fh
+        incr k -1
     }
 }
 

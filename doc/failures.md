@@ -288,10 +288,18 @@ names the run that showed it (schematic level unless said).
   calibrations of ac at ss_cold and of psrr's first draw at tt, and the
   sparse solver got those, and the calibration at -20 C at ss_hot, past
   their start too (scratch copies of the decks).
-- Fix: bench::run runs a deck that fails at its start again with the sparse
-  solver, then with the 60 us pseudo-transient, then with the ramped one,
-  and the bench's output says which ran. A deck that fails later, or every
-  way, still fails.
+  In CI's run of e1cfa62 the calibrations of ac and thd at ss_cold still
+  failed every way: bias_ok sat at the logic's threshold (too many analog
+  and event-driven alternations) with either solver, and the span cell's
+  pnp stopped the longer pseudo-transients. In a scratch copy, setting the
+  logic's outputs to 0 V until its first event, in place of half the
+  supply, got it past its start with either solver.
+- Fix: bench::run runs a deck that fails at its start again with the
+  logic's outputs at 0 V until its first event, then with the sparse
+  solver, then both, then with the 60 us pseudo-transient, then with the
+  ramped one, and the bench's output says which ran. A deck that fails
+  later, or every way, still fails. The cal bench's time-out went from 15
+  to 30 minutes for the retries.
 
 ## CI's report of the bench times crashed
 - Seen: .ci/run ended with a Python StopIteration after the sign-off run

@@ -72,7 +72,12 @@ First review of the plan
        datasheet asks for rst_n only after vdda reaches 1.62 V.
      - ``startup`` (bias on a 10 ms ramp, a step start, a forced dead start,
        bias_ok's threshold). ``make review-r5`` (bench ``rst_partway``):
-       REVIEW_R5_RESULT. The logic bench's stuck-comparator and
+       on 9aac49e at tt (schematic), the code
+       calibrated at 1.52 V held was 53 against 54 at 1.80 V, and 54 on a
+       100 us supply ramp with rst_n released at 30 us; the review asks for
+       at most 1 apart. The other three corners and the commits since (the
+       DAC that follows temperature) are not run yet (``signoff/pending``,
+       review_r5_rst_partway). The logic bench's stuck-comparator and
        railed-code cases come with the logic bench.
    * - R6
      - The replica's tap current loaded the DAC string and vanished at
@@ -106,7 +111,12 @@ First review of the plan
      - The comparator's output sits at a rail when off; the THD window opens
        5 ms after the tone; vcbuf is checked over 5..60 pF.
      - ``cal`` prints ``cmp_off_v``; ``thd``; ``vcbuf_loop``. ``make
-       review-r10`` (bench ``overload``): REVIEW_R10_RESULT.
+       review-r10`` (bench ``overload``): on 9aac49e at tt (schematic), 800 mVpp for
+       3 ms gave a differential output peak of 382 mV; 2.34 ms after the
+       drop the output was within 1% of the deck that never overloaded
+       (T2's own ring from the amplitude step included), 0.02% from 5 ms
+       on, and vcm moved 0.02 mV. The other three corners and the commits
+       since are not run yet (``signoff/pending``, review_r10_overload).
 
 Second review of the plan
 -------------------------
@@ -167,7 +177,7 @@ Second round, on the first cut and the revised vc path
        part (cell span), so its span follows the law.
      - Rows drift_edge_hot_cold, drift_ripple_hot_cold, drift_edge_cold_hot
        and drift_ripple_cold_hot (bench ``drift``, ss_hot and ff_cold);
-       ``make drift-mismatch`` over the mismatch run: S1_RUN.
+       ``make drift-mismatch`` over the mismatch run: not run yet (``signoff/pending``, drift_mismatch).
    * - S2
      - THD misses at ff_cold (-43.7 dB against -50).
      - high
@@ -195,14 +205,20 @@ Second round, on the first cut and the revised vc path
        (vcmr) on a second string of ``refstr``; vcm carries 60 pF against
        the supply's steps through the CMFB sense wells.
      - ``function`` prints vcm_search_mv, vcm_off_mv, out_settle_ms, and
-       idd_ua after power-down: S4_RUN.
+       idd_ua after power-down: vcm_search 0.34, 0.47 and 0.22 mV, vcm_off 0.43, 0.63 and 0.27
+       mV, out_settle 0.92, 0.95 and 0.93 ms at tt, ff_cold and ss_hot
+       (``signoff sim`` function on b94ea95); at ss_cold 0.22 mV, 0.29 mV
+       and 0.93 ms, idd 162 uA (the same on the merged main of 4fcc1a8 and
+       h-replica); rows vcm_search, vcm_off and out_settle at every corner
+       in CI.
    * - S5
      - The psrr rows never saw the clock, and nominal draws mean nothing for a
        symmetric circuit.
      - medium
      - ``psrr`` runs over the mismatch run in CI; the clocked 1 kHz figure is
        a recorded run over the whole mismatch run.
-     - ``make psrr-clocked``: S5_RUN.
+     - ``make psrr-clocked``: see ``signoff/pending``, psrr_1k_clocked, for the draws of
+       ``make psrr-clocked`` on ea44324 and what each gave.
    * - S6
      - The common-mode loop had 0.5 degree of margin, and the resizing took
        it under 45 (43.8 degrees at ff_cold).

@@ -8,7 +8,8 @@ voltage vc is set once, after reset, by a 7-bit binary search of a replica
 integrator against the clock period; the code then freezes and the tuning
 circuits power down, so no clock reaches the signal path.
 
-State: first cut, every block on transistors at schematic level; no block is
+State: every block on transistors at schematic level, with vc following
+temperature and the replica powered down after calibration; no block is
 drawn yet. Every figure below names the run that made it and says that it is
 a schematic figure. Not met yet, or not built yet: see `signoff/pending`.
 
@@ -56,9 +57,10 @@ half a step low (mid-step), precharges the replica integrator for 2 clock
 periods (auto-zeroed: its OTA in unity gain, from the same taps that feed the
 ramp), lets it ramp for 6 periods and strobes the StrongARM comparator for
 one. The frozen code is the nearest one: at freeze the DAC rises by half a
-step. Then the replica and comparator power down (the replica parks in
-precharge), cal_done rises, and the logic gates its own clock with the kit's
-ICG. The search takes 66 cycles from rst_n's release to cal_done (65.5
+step. Then the comparator powers down and the replica's OTA loses its bias,
+and about 1 us later its rail (its virtual grounds held at its own common
+mode, vcmr, so the filter's vcm does not move); cal_done rises, and the logic
+gates its own clock with the kit's ICG. The search takes 66 cycles from rst_n's release to cal_done (65.5
 measured at every corner, bench `cal`, schematic, the whole sign-off run of
 2026-12-24).
 

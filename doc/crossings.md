@@ -54,4 +54,7 @@ no crossing ran the drift bench.
 
 ## DAC, calibration and response
 
-CROSSINGS_REST
+Not run yet. `dac`, `cal` and `ac` at the five crossings were started on
+e1cfa62 behind the sign-off run and stopped unfinished when that commit's
+decks were found to fail at their start at ss_cold; they are listed in
+`signoff/pending` (crossings_tuner).

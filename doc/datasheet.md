@@ -79,8 +79,12 @@ drawn by scripts/plot_datasheet.py, `make plots`):
 
 ![response at the four corners](response.png)
 
-Main figures, schematic, from the whole sign-off run of 2026-12-24 that the
-README's table names (tt unless said):
+Main figures of the first cut, schematic, from the whole sign-off run of
+2026-12-24 that the README's table names (tt unless said). They do not
+describe the present circuit, whose whole run is not recorded yet (see the
+README); the present circuit's figures so far are in the design failure
+notes and the review table, each with its run (for example THD at ff_cold
+-52.46 dB, `signoff sim` thd on 02170b7).
 
 | figure | value | bench |
 |---|---|---|

@@ -300,6 +300,16 @@ names the run that showed it (schematic level unless said).
   ramped one, and the bench's output says which ran. A deck that fails
   later, or every way, still fails. The cal bench's time-out went from 15
   to 30 minutes for the retries.
+- Not fixed: CI's run of eab5dca still failed the calibrations of ac and thd
+  at ss_cold in all six ways (alternations at bias_ok with either solver and
+  with the logic's outputs at 0 V, the span cell's pnp with the longer
+  pseudo-transients). The scratch copy that had looked clean was stopped
+  after 3.5 minutes, before the failure, which the first deck showed only
+  at the end of its run. So the present circuit is not shown at ss_cold.
+  The cause to chase is the state at the end of the pseudo-transient: bias_ok
+  at the logic's threshold and the span core not yet started; a start-up
+  for the span and pivot cells that finishes inside 10 us, or a hysteresis
+  in the logic's input bridge, are the two candidates.
 
 ## CI's report of the bench times crashed
 - Seen: .ci/run ended with a Python StopIteration after the sign-off run

@@ -306,10 +306,15 @@ names the run that showed it (schematic level unless said).
   pseudo-transients). The scratch copy that had looked clean was stopped
   after 3.5 minutes, before the failure, which the first deck showed only
   at the end of its run. So the present circuit is not shown at ss_cold.
-  The cause to chase is the state at the end of the pseudo-transient: bias_ok
-  at the logic's threshold and the span core not yet started; a start-up
-  for the span and pivot cells that finishes inside 10 us, or a hysteresis
-  in the logic's input bridge, are the two candidates.
+  A scratch copy of the ac bench's calibration at ss_cold with hysteresis
+  in the logic's input bridge (0.3 and 0.7 of the supply) failed the same
+  way, and its last node voltages show bias_ok at the full 1.62 V: the
+  bridge named in the warning is not at its threshold. The analog solution
+  itself stops converging at the first events, when the logic's outputs
+  settle to their reset values and switch the DAC's tree under the span
+  cell, whose pnp core then stops the step in the other tries. The fix to
+  chase is in the span cell (its output node and its start-up), not in the
+  bench.
 
 ## CI's report of the bench times crashed
 - Seen: .ci/run ended with a Python StopIteration after the sign-off run

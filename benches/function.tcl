@@ -35,9 +35,9 @@ for {set k 1} {$k <= $bench::strobes} {incr k} {
     lappend strobe_meas "meas tran strobe$k when v(xdut.xtun.cclk)=[expr {$vdd / 2}] rise=$k"
 }
 set coarse [join [list $limiter "vstep2 step2 0 pulse(0 1 0 40n 40n 0 80n 1250)" "rstep2 step2 0 1meg"] \n]
-foreach {kind steps} [list windowed "$coarse\n.options method=gear klu rshunt=1e12 itl1=500 xtrtol=7 [bench::op_path]" \
-        fine "$fine\n.options method=gear klu rshunt=1e12 itl1=500 xtrtol=7 [bench::op_path]"] {
-    set tran [join [concat [list $steps ".control" "tran 100n [expr {$stop + 10e-6}] 0 2u"] \
+foreach {kind steps} [list windowed "$coarse\n.options [bench::logic_options]" \
+        fine "$fine\n.options [bench::logic_options]"] {
+    set tran [join [concat [list $steps ".control" [bench::logic_op] "tran 100n [expr {$stop + 10e-6}] 0 2u"] \
         $strobe_meas [list \
         "meas tran t_rel when v(rst_n)=[expr {$vdd / 2}] rise=1" \
         "meas tran done_level find v(cal_done) at=$stop" \

@@ -30,7 +30,7 @@ if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
     exit 0
 }
 set ripple 0.01
-set tran [join [list ".param lf_code=$code" ".options method=gear klu rshunt=1e12 itl1=500 [bench::op_path]" ".control" \
+set tran [join [list ".param lf_code=$code" ".options method=gear itl1=500 [bench::op_path]" ".control" \
     "tran 100n 31u 0 200n" "let vo = v(outp) - v(outn)" "wrdata [file join $dir out.txt] vo" ".endc"] \n]
 bench::run [bench::deck psrr_clk frozen [list clk running release never supply "sin({vdd} $ripple 100k)"] $tran]
 set wave [meas::read_table [file join $dir out.txt] 2]

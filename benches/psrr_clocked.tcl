@@ -20,7 +20,7 @@ set t_end 5e-3
 
 foreach {name clock} [list clk [list clk running clk_start $t_on] still {clk low}] {
     set tran [join [list ".param lf_code=$code" \
-        ".options method=gear klu rshunt=1e12 itl1=500 reltol=1e-5 vntol=1e-8 abstol=1e-13 [bench::op_path]" \
+        ".options method=gear itl1=500 reltol=1e-5 vntol=1e-8 abstol=1e-13 [bench::op_path]" \
         ".save v(outp) v(outn)" \
         ".control" \
         "tran 1u [format %g $t_end] 0 2u" \

@@ -208,22 +208,14 @@ proc bench::response {name code file {stim {}} {extra {}} {at {}}} {
 # A deck that fails at its start (the pseudo-transient that stands in for its
 # operating point fails, or the transient's first steps do) runs again in
 # copies beside it (NAME_op1.sp ...), each with one change: the logic's
-# outputs at 0 V until its first event (not half the supply), ngspice's own
-# sparse solver in place of KLU, both, a 60 us pseudo-transient, and one with
-# the supplies ramped over its first 20 us. A line of the bench's output says
-# which ran. ngspice's own pseudo-transient (10 us) ends before the span and
-# pivot cells and vcbuf have started (about 20 us), and which way got a deck
-# past its start differed from deck to deck (doc/failures.md): where bias_ok
-# sat at the logic's threshold (too many analog and event-driven
-# alternations), the outputs at 0 V; where the span cell's pnp stopped the
-# first step, the sparse solver; the 60 us and the ramp in other decks. A
-# deck that fails later, or every way, still fails.
+# outputs at 0 V until its first event (not half the supply), or a
+# pseudo-transient twice as long with the supplies ramped over its first
+# 20 us. A line of the bench's output says which ran; a deck that fails
+# later, or both ways, still fails.
 proc bench::run {path {may_fail {}} {minutes 30}} {
     set undef {{out_undef=\{vdd/2\}} {out_undef=0}}
-    set sparse {{^(\.options .*) klu } {\1 }}
-    set tries [list {} [list $undef] [list $sparse] [list $undef $sparse] \
-        [list [list {^\.control$} ".control\noptran 0 0 1 100n 60u 0"]] \
-        [list [list {^\.control$} ".control\noptran 0 0 1 100n 60u 20u"]]]
+    set ramp [list "^[bench::logic_op]\$" "optran 0 0 0 1u 400u 20u"]
+    set tries [list {} [list $undef] [list $ramp]]
     set start {Transient op failed|solution alternations|Timestep too small; time = [0-9.]+e-(0[7-9]|[1-9][0-9])}
     set deck $path
     for {set k 0} {1} {incr k} {
@@ -328,6 +320,29 @@ proc bench::op_path {} {
     return "noopiter gminsteps=0"
 }
 
+# The options of the transient decks that run the logic through d_cosim:
+# Gear, ngspice's own sparse solver, itl1 for the operating point, and
+# xtrtol = 7, which keeps ngspice's usual truncation error control where it
+# would otherwise tighten it to 1 for the d_cosim bridges. KLU failed the
+# first step after the logic's first events (the code's gates all switch at
+# once) at the span cell's pnp in every deck tried, 2,200 iterations in,
+# also from a settled operating point; with rshunt (1e12 ohm from every
+# node) it got past in some decks but took 6.6 times the iterations
+# (design failure notes).
+proc bench::logic_options {} {
+    return "method=gear itl1=500 xtrtol=7 [bench::op_path]"
+}
+
+# Their operating point, a .control line: ngspice's pseudo-transient over
+# 200 us in steps of 1 us. Its default (10 us) ended before the span cell,
+# the pivot and vcbuf had started (about 20 us), so that the transient began
+# from a start-up in progress: at ss_cold the logic's bias_ok input then
+# alternated between the analog and event-driven solutions, and elsewhere the
+# first step failed at the span cell's pnp.
+proc bench::logic_op {} {
+    return "optran 0 0 0 1u 200u 0"
+}
+
 proc bench::value {text name} {
     if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $text -> v] || ![string is double -strict $v]} {
         error "bench: the deck printed no number for $name"
@@ -337,9 +352,7 @@ proc bench::value {text name} {
 
 # The calibration: reset, then the logic's search through d_cosim, on the tuner
 # alone at this corner and sample. Returns code, cal_cycles, err and the
-# replica's output extremes. xtrtol = 7 keeps ngspice's usual truncation error
-# control, which it otherwise tightens to 1 for the d_cosim bridges; rshunt
-# (1e12 ohm from every node) and itl1 help KLU to the operating point.
+# replica's output extremes. Its options are bench::logic_options.
 #
 # Steps: the comparator decides 100..250 ns into its strobe at tt (up to
 # 0.55 us for 0.2 mV at ss_cold, cells/strongarm.sp), in a slow evaluation
@@ -461,10 +474,10 @@ proc bench::calibrate {{at {}} {stim {}} {deck_name {}}} {
         # are parked at vssa. The deck keeps only the
         # nodes it reads: run from .control, ngspice otherwise keeps every
         # node, and a deck took 15% longer than the same run as .tran.
-        set lines [concat [list ".options method=gear klu rshunt=1e12 itl1=500 xtrtol=7 [bench::op_path]" \
+        set lines [concat [list ".options [bench::logic_options]" \
             ".save v(cal_done) v(cal_err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)\
  v(xdut.cclk) v(rst_n) v(xdut.yp) v(xdut.yn)"] \
-            $steps [list ".control" "stop when v(cal_done) > $half" $tran \
+            $steps [list ".control" [bench::logic_op] "stop when v(cal_done) > $half" $tran \
             "let n_hit = length(time) - 1" \
             "let t_search = time\[n_hit\]" \
             "let done_hit = v(cal_done)\[n_hit\]" \

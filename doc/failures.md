@@ -88,6 +88,10 @@ names the run that showed it (schematic level unless said).
 - Seen: 'Transient op failed, timestep too small' for the whole IP with the
   logic frozen or live, with .options klu (tt); the sparse solver converged.
 - Fix: rshunt = 1e12 ohm and itl1 = 500 with KLU (scripts/bench.tcl).
+- Later: once the DAC had its span cell, KLU failed the first transient step
+  of every calibration deck tried, and the decks that run the logic went to
+  the sparse solver without rshunt ("Decks failed at their start once the
+  DAC had start-up of its own").
 
 ## A bench's .meas on a node that did not exist broke the operating point
 - Seen: 'singular matrix: check node xdut.xrep.oi_n' in the cal bench's ramp
@@ -294,27 +298,33 @@ names the run that showed it (schematic level unless said).
   pnp stopped the longer pseudo-transients. In a scratch copy, setting the
   logic's outputs to 0 V until its first event, in place of half the
   supply, got it past its start with either solver.
-- Fix: bench::run runs a deck that fails at its start again with the
+- Then: bench::run ran a deck that failed at its start again with the
   logic's outputs at 0 V until its first event, then with the sparse
-  solver, then both, then with the 60 us pseudo-transient, then with the
-  ramped one, and the bench's output says which ran. A deck that fails
-  later, or every way, still fails. The cal bench's time-out went from 15
-  to 30 minutes for the retries.
-- Not fixed: CI's run of eab5dca still failed the calibrations of ac and thd
-  at ss_cold in all six ways (alternations at bias_ok with either solver and
-  with the logic's outputs at 0 V, the span cell's pnp with the longer
-  pseudo-transients). The scratch copy that had looked clean was stopped
-  after 3.5 minutes, before the failure, which the first deck showed only
-  at the end of its run. So the present circuit is not shown at ss_cold.
-  A scratch copy of the ac bench's calibration at ss_cold with hysteresis
-  in the logic's input bridge (0.3 and 0.7 of the supply) failed the same
-  way, and its last node voltages show bias_ok at the full 1.62 V: the
-  bridge named in the warning is not at its threshold. The analog solution
-  itself stops converging at the first events, when the logic's outputs
-  settle to their reset values and switch the DAC's tree under the span
-  cell, whose pnp core then stops the step in the other tries. The fix to
-  chase is in the span cell (its output node and its start-up), not in the
-  bench.
+  solver, then both, then with a 60 us pseudo-transient, then with a ramped
+  one. CI's run of eab5dca still failed the calibrations of ac, thd and psrr
+  at ss_cold in all six ways, and did not finish: a failing try at ff_cold
+  ran 7 minutes before it failed.
+- Cause, found on scratch copies of the failing decks of that run
+  (cal.sp of psrr's eighth draw and of cal's first at tt, of ac at ss_cold
+  and at ff_cold, with the sign-off's .spiceinit): two things, neither in
+  the span cell. KLU failed the first step after the operating point at the
+  span cell's pnp in every one of the four decks, at the same iteration
+  (1,826), also from a settled operating point and with the logic's outputs
+  at 0 V; with the 1e12 ohm shunts it got past in some decks, but the tt
+  calibration then took 276,978 iterations against 41,741 with ngspice's
+  own sparse solver (582 s against 209 s). And ngspice's own
+  pseudo-transient (10 us) ended before the span cell, the pivot and vcbuf
+  had started: where the shunts were on, the operating point at ss_cold
+  alternated with the logic at bias_ok's input, with either solver.
+- Fix: the decks that run the logic use the sparse solver without shunts
+  (bench::logic_options) and a 200 us pseudo-transient in 1 us steps for
+  their operating point (bench::logic_op). All four decks then ran through,
+  at 151..194 s each with eight at once, with the codes that the sparse
+  solver had given (54, 54, 88, 28). `signoff sim` cal at ss_cold, 11 draws,
+  on the fix: every draw calibrated at its first try (codes 86..89, tau
+  -1.20..+0.82%), its deck 167..187 s with eight at once. bench::run keeps
+  two retries (the outputs at 0 V, a ramped pseudo-transient twice as long)
+  and says when one ran.
 
 ## CI's report of the bench times crashed
 - Seen: .ci/run ended with a Python StopIteration after the sign-off run

@@ -1,6 +1,8 @@
 # meas.tcl: Ruftune's measurements of a filter response and of a tone.
 #
-#   meas::read_table PATH NCOLS     rows of numbers from a text file (ngspice wrdata)
+#   meas::read_table PATH NCOLS     rows of numbers from a text file (ngspice wrdata),
+#                                   rising in the first column; of two rows at one
+#                                   abscissa the later stands
 #   meas::edge RESP                 highest -0.5 dB crossing, Hz (against 0 dB of unity gain)
 #   meas::ripple RESP EDGE          max - min of the gain from the lowest frequency to EDGE, dB
 #   meas::stop_loss RESP F1 F2      least loss from F1 to F2, dB (positive)
@@ -44,15 +46,26 @@ proc meas::read_table {path ncols} {
     if {[llength $rows] < 2} {
         error "meas: $path holds [llength $rows] rows of numbers, too few to measure"
     }
+    # ngspice's transient may print a breakpoint and the step after it at one
+    # time to the digits of wrdata: the later row of such a pair stands.
+    set kept {}
     set last ""
     foreach row $rows {
         set x [lindex $row 0]
-        if {$last ne "" && $x <= $last} {
+        if {$last ne "" && $x < $last} {
             error "meas: $path: the first column does not rise ($last then $x)"
+        }
+        if {$last ne "" && $x == $last} {
+            set kept [lreplace $kept end end $row]
+        } else {
+            lappend kept $row
         }
         set last $x
     }
-    return $rows
+    if {[llength $kept] < 2} {
+        error "meas: $path holds [llength $kept] distinct rows of numbers, too few to measure"
+    }
+    return $kept
 }
 
 # Where the straight line through (x1,y1) (x2,y2) reaches level y; x on a log axis when logx.

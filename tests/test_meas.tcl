@@ -113,6 +113,9 @@ fails_with "a missing file fails" {meas::read_table [file join $cases no_such_fi
 fails_with "a garbled file fails" {meas::read_table [file join $cases garbled_response.txt] 2} "*is not a number*"
 fails_with "a file with a short line fails" {meas::read_table [file join $cases short_line_response.txt] 2} "*columns*"
 fails_with "a file with falling frequency fails" {meas::read_table [file join $cases unsorted_response.txt] 2} "*does not rise*"
+set repeated [meas::read_table [file join $cases repeated_time.txt] 2]
+check "a repeated time point keeps the later row" \
+    [expr {[llength $repeated] == 3 && [lindex $repeated 1 0] == 2e-6 && [lindex $repeated 1 1] == 0.25}] $repeated
 fails_with "a response with no crossing fails" {meas::edge {{100 0} {1000 -0.1} {10000 -0.2}}} "*no -0.5 dB crossing*"
 fails_with "a stopband outside the response fails" {meas::stop_loss $two_peaks_a 4800 200000} "*not inside the response*"
 

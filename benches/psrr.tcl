@@ -8,8 +8,9 @@
 #       about 40 minutes a run (2.3 s of simulation for each microsecond), so
 #       that figure is not built yet (signoff/pending, psrr_1k_clocked).
 #   psrr_100k_clk_db   the 100 kHz rejection again from a 30 us transient with
-#       the clock toggling at the gated input and 10 mV of ripple, over two
-#       periods from 10 us (a slow drift of the output fitted out): it shows
+#       the clock toggling at the gated input and 10 mV of ripple, from the
+#       settled operating point (bench::settle_op), over two periods from
+#       10 us (a slow drift of the output fitted out): it shows
 #       whether the toggling clock changes the rejection that the AC analysis
 #       gives. It is run in the nominal draw of each corner only, not in the
 #       mismatch samples (SIGNOFF_SEED set), and is printed there alone: it is
@@ -31,7 +32,7 @@ if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
 }
 set ripple 0.01
 set tran [join [list ".param lf_code=$code" ".options method=gear itl1=500 [bench::op_path]" ".control" \
-    "tran 100n 31u 0 200n" "let vo = v(outp) - v(outn)" "wrdata [file join $dir out.txt] vo" ".endc"] \n]
+    [bench::settle_op] "tran 100n 31u 0 200n" "let vo = v(outp) - v(outn)" "wrdata [file join $dir out.txt] vo" ".endc"] \n]
 bench::run [bench::deck psrr_clk frozen [list clk running release never supply "sin({vdd} $ripple 100k)"] $tran]
 set wave [meas::read_table [file join $dir out.txt] 2]
 bench::figure psrr_100k_clk_db [expr {20 * log10($ripple / [meas::amplitude_detrended $wave 100000 10e-6 2])}]

@@ -326,6 +326,23 @@ names the run that showed it (schematic level unless said).
   two retries (the outputs at 0 V, a ramped pseudo-transient twice as long)
   and says when one ran.
 
+## The clocked supply decks began from a filter still ringing
+- Seen: `make psrr-clocked` on ea44324 (tt, schematic) gave 44.9..94.0 dB at
+  1 kHz in the draws that ran, clock on and clock still within 0.2 dB of
+  each other, against at least 84.8 dB from the AC analysis of the same
+  draws.
+- Cause: the clocked decks took ngspice's 10 us pseudo-transient for their
+  operating point, so the filter started far from its settled state. In the
+  fourth draw's clock-still output (read from its table) T2 rang at
+  3.3 kHz, 8 mV in the window at 1 ms and still 0.11 mV at 4 ms; fitted over
+  2..5 ms with that ring and a slow drift, the 1 kHz part was 7.4 uV
+  (68.6 dB), with 49 uV rms left unfitted. The figure read the ring's
+  leakage into a one-period fit, not the supply path.
+- Fix: the clocked decks (psrr_clocked, and psrr's 100 kHz check) start from
+  the settled operating point of the small-signal benches
+  (bench::settle_op, 5 ms of pseudo-transient) before their ripple and
+  clock.
+
 ## CI's report of the bench times crashed
 - Seen: .ci/run ended with a Python StopIteration after the sign-off run
   (CI's run of stop 3).

@@ -12,11 +12,10 @@
 #                mid-ramp, against the same chain with all four ends at the
 #                filter's common mode and +-0.5 mV across it (the difference
 #                of the two signs, so that a mismatch of the halves cancels).
-#                The filter's common mode is taken at vcmr, vcm's twin tap:
-#                this deck's pseudo-transient operating point leaves vcm
-#                itself (60 pF on 62 kohm) unsettled. Besides the 0.15 V
-#                across each half, the ratio holds the replica's common mode:
-#                its virtual grounds sit about 15 mV under the taps in the ramp.
+#                The filter's common mode is taken at vcmr, vcm's twin tap.
+#                Besides the 0.15 V across each half, the ratio holds the
+#                replica's common mode: its virtual grounds sit under the
+#                taps in the ramp (8 mV in the ninth draw at ss_hot).
 #   replica_cm_mv  the rcell's mean common mode in the ramp against vcmr
 # and, for the design review: the replica's output extremes during the search
 # (R3), the replica OTA's gain in the ramp (R3), vc with the replica running and
@@ -37,22 +36,25 @@ foreach name {yp_max yp_min yn_max yn_min} {
 # -0.24 V to -0.05 V.
 set t1 5e-6
 set t2 9e-6
+set at_mid [expr {($t1 + $t2) / 2}]
 set ramp [join [list \
     ".param lf_code=$code lr_start=4u" \
     ".options method=gear" \
-    ".tran 10n 10u" \
-    ".meas tran v1 find par('v(xdut.yp) - v(xdut.yn)') at=$t1" \
-    ".meas tran v2 find par('v(xdut.yp) - v(xdut.yn)') at=$t2" \
-    ".meas tran r1 find par('(v(xdut.thi) - v(xdut.xrep.xn)) - (v(xdut.tlo) - v(xdut.xrep.xp))') at=$t1" \
-    ".meas tran r2 find par('(v(xdut.thi) - v(xdut.xrep.xn)) - (v(xdut.tlo) - v(xdut.xrep.xp))') at=$t2" \
-    ".meas tran x1 find par('v(xdut.xrep.xn) - v(xdut.xrep.xp)') at=$t1" \
-    ".meas tran x2 find par('v(xdut.xrep.xn) - v(xdut.xrep.xp)') at=$t2" \
-    ".meas tran vc_on find v(vc) at=$t2" \
-    ".meas tran e_tlo find v(xdut.tlo) at=[expr {($t1 + $t2) / 2}]" \
-    ".meas tran e_thi find v(xdut.thi) at=[expr {($t1 + $t2) / 2}]" \
-    ".meas tran e_xp find v(xdut.xrep.xp) at=[expr {($t1 + $t2) / 2}]" \
-    ".meas tran e_xn find v(xdut.xrep.xn) at=[expr {($t1 + $t2) / 2}]" \
-    ".meas tran e_vcm find v(xdut.vcmr) at=[expr {($t1 + $t2) / 2}]"] \n]
+    ".control" [bench::started_op] \
+    "tran 10n 10u" \
+    "let vd = v(xdut.yp) - v(xdut.yn)" \
+    "let vr = (v(xdut.thi) - v(xdut.xrep.xn)) - (v(xdut.tlo) - v(xdut.xrep.xp))" \
+    "let vx = v(xdut.xrep.xn) - v(xdut.xrep.xp)" \
+    "meas tran v1 find vd at=$t1" "meas tran v2 find vd at=$t2" \
+    "meas tran r1 find vr at=$t1" "meas tran r2 find vr at=$t2" \
+    "meas tran x1 find vx at=$t1" "meas tran x2 find vx at=$t2" \
+    "meas tran vc_on find v(vc) at=$t2" \
+    "meas tran e_tlo find v(xdut.tlo) at=$at_mid" \
+    "meas tran e_thi find v(xdut.thi) at=$at_mid" \
+    "meas tran e_xp find v(xdut.xrep.xp) at=$at_mid" \
+    "meas tran e_xn find v(xdut.xrep.xn) at=$at_mid" \
+    "meas tran e_vcm find v(xdut.vcmr) at=$at_mid" \
+    ".endc"] \n]
 set text [bench::run [bench::deck ramp ramp {clk low release never} $ramp tuner]]
 foreach name {v1 v2 r1 r2 x1 x2 vc_on e_tlo e_thi e_xp e_xn e_vcm} {
     set $name [bench::value $text $name]
@@ -104,8 +106,8 @@ bench::figure replica_cm_mv [expr {1e3 * (($e_tlo + $e_thi + $e_xp + $e_xn) / 4 
 if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
     exit 0
 }
-set off [join [list ".param lf_code=$code" ".tran 10n 10u" ".meas tran vc_off find v(vc) at=$t2" \
-    ".meas tran cmp_off find v(xdut.cq) at=$t2"] \n]
+set off [join [list ".param lf_code=$code" ".control" [bench::started_op] "tran 10n 10u" \
+    "meas tran vc_off find v(vc) at=$t2" "meas tran cmp_off find v(xdut.cq) at=$t2" ".endc"] \n]
 set text [bench::run [bench::deck frozen frozen {clk low release never} $off tuner]]
 bench::figure vc_step_mv [expr {([bench::value $text vc_off] - $vc_on) * 1e3}]
 bench::figure cmp_off_v [bench::value $text cmp_off]

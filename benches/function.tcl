@@ -37,7 +37,7 @@ for {set k 1} {$k <= $bench::strobes} {incr k} {
 set coarse [join [list $limiter "vstep2 step2 0 pulse(0 1 0 40n 40n 0 80n 1250)" "rstep2 step2 0 1meg"] \n]
 foreach {kind steps} [list windowed "$coarse\n.options [bench::logic_options]" \
         fine "$fine\n.options [bench::logic_options]"] {
-    set tran [join [concat [list $steps ".control" [bench::logic_op] "tran 100n [expr {$stop + 10e-6}] 0 2u"] \
+    set tran [join [concat [list $steps ".control" [bench::started_op] "tran 100n [expr {$stop + 10e-6}] 0 2u"] \
         $strobe_meas [list \
         "meas tran t_rel when v(rst_n)=[expr {$vdd / 2}] rise=1" \
         "meas tran done_level find v(cal_done) at=$stop" \

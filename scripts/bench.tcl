@@ -214,7 +214,7 @@ proc bench::response {name code file {stim {}} {extra {}} {at {}}} {
 # later, or both ways, still fails.
 proc bench::run {path {may_fail {}} {minutes 30}} {
     set undef {{out_undef=\{vdd/2\}} {out_undef=0}}
-    set ramp [list "^[bench::logic_op]\$" "optran 0 0 0 1u 400u 20u"]
+    set ramp [list "^[bench::started_op]\$" "optran 0 0 0 1u 400u 20u"]
     set tries [list {} [list $undef] [list $ramp]]
     set start {Transient op failed|solution alternations|Timestep too small; time = [0-9.]+e-(0[7-9]|[1-9][0-9])}
     set deck $path
@@ -324,22 +324,25 @@ proc bench::op_path {} {
 # Gear, ngspice's own sparse solver, itl1 for the operating point, and
 # xtrtol = 7, which keeps ngspice's usual truncation error control where it
 # would otherwise tighten it to 1 for the d_cosim bridges. KLU failed the
-# first step after the logic's first events (the code's gates all switch at
-# once) at the span cell's pnp in every deck tried, 2,200 iterations in,
-# also from a settled operating point; with rshunt (1e12 ohm from every
-# node) it got past in some decks but took 6.6 times the iterations
-# (design failure notes).
+# first step after the operating point at the span cell's pnp in every deck
+# tried (four calibrations, 1,826 or 2,192 iterations in), also from a
+# settled operating point and with the logic's outputs at 0 V; with rshunt
+# (1e12 ohm from every node) it got past in some decks but took 6.6 times
+# the iterations (design failure notes).
 proc bench::logic_options {} {
     return "method=gear itl1=500 xtrtol=7 [bench::op_path]"
 }
 
-# Their operating point, a .control line: ngspice's pseudo-transient over
-# 200 us in steps of 1 us. Its default (10 us) ended before the span cell,
-# the pivot and vcbuf had started (about 20 us), so that the transient began
+# The operating point of the tuner's transient decks (the calibration, the
+# whole IP with its logic, the replica's ramp at the frozen code), a .control
+# line: ngspice's pseudo-transient over 200 us in steps of 1 us, by which
+# every start-up is done. Its default (10 us) ended before the span cell,
+# the pivot and vcbuf had started (about 20 us), so that a transient began
 # from a start-up in progress: at ss_cold the logic's bias_ok input then
-# alternated between the analog and event-driven solutions, and elsewhere the
-# first step failed at the span cell's pnp.
-proc bench::logic_op {} {
+# alternated between the analog and event-driven solutions, elsewhere the
+# first step failed at the span cell's pnp, and in some draws the replica's
+# ramp began with its virtual grounds 0.12 V under their level.
+proc bench::started_op {} {
     return "optran 0 0 0 1u 200u 0"
 }
 
@@ -477,7 +480,7 @@ proc bench::calibrate {{at {}} {stim {}} {deck_name {}}} {
         set lines [concat [list ".options [bench::logic_options]" \
             ".save v(cal_done) v(cal_err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)\
  v(xdut.cclk) v(rst_n) v(xdut.yp) v(xdut.yn)"] \
-            $steps [list ".control" [bench::logic_op] "stop when v(cal_done) > $half" $tran \
+            $steps [list ".control" [bench::started_op] "stop when v(cal_done) > $half" $tran \
             "let n_hit = length(time) - 1" \
             "let t_search = time\[n_hit\]" \
             "let done_hit = v(cal_done)\[n_hit\]" \

@@ -343,6 +343,40 @@ names the run that showed it (schematic level unless said).
   (bench::settle_op, 5 ms of pseudo-transient) before their ripple and
   clock.
 
+## The replica's ramp at the frozen code began from an unsettled state
+- Seen: CI's run of 489188d gave tau_err_pct +3.68% in the ninth draw at
+  ss_hot (the issue's target is within +-3%), with the replica's common mode
+  62 mV under vcmr there, 49 mV in the nominal draw and 53 mV in the fifth,
+  against 9..10 mV in the other draws.
+- Cause: the cal bench's ramp and frozen decks took ngspice's 10 us
+  pseudo-transient for their operating point. In the ninth draw's ramp deck
+  (a scratch copy) the replica's virtual grounds were at 0.221 V in the ramp
+  against 0.340 V from a 200 us pseudo-transient, and the ramp's slope read
+  4% low: tau +3.68% against -0.45%.
+- Fix: both decks start from bench::started_op, as the calibration does.
+  `signoff sim` cal at ss_hot, 11 draws, on the fix: tau_err_pct
+  -1.40..+0.39%, the replica's common mode 3.4..4.2 mV under vcmr in every
+  draw, vc after power-down within 0.002 mV of vc with the replica running
+  (1.0 mV before).
+
+## CI over its 35 minutes
+- Seen: on a clean clone of 489188d, .ci/run's make check took 3,530 s
+  (the sign-off's spec check 3,104 s, its faults 343 s; the verdict failed
+  only on a pending row under which nothing failed any more), against the
+  35 minutes that the corners issue aims at; the bench folders add up to 22,300 s, of
+  which the cal bench's 44 runs 11,126 s and psrr's 14 runs 4,091 s.
+- Cause: the calibration deck, one in each of about 80 bench runs, costs
+  twice what it did in the first cut: 4,583 circuit equations against 3,654
+  (the span and pivot cells, the second string of refstr, the larger vcbuf),
+  the same 41,700 iterations, and ngspice's sparse solver in place of KLU
+  (its factor time 38 s against 11 s for the deck at tt). The tt deck ran
+  209 s against 117 s for the first cut's, the two run side by side.
+- Not fixed: KLU fails these decks at their first step ("Decks failed at
+  their start once the DAC had start-up of its own"), and device bypass
+  (.options bypass=1) ran the tt deck 25% faster but froze code 55 where the
+  full evaluation froze 54, so it is not used. The rows' sample counts are
+  the specification's. CI stays over its 35 minutes.
+
 ## CI's report of the bench times crashed
 - Seen: .ci/run ended with a Python StopIteration after the sign-off run
   (CI's run of stop 3).

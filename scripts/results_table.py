@@ -72,10 +72,14 @@ def main():
         sys.exit(f"results_table: {values_path} is missing: run the whole sign-off first")
     values = {}
     netlist = {}
+    statistic = {}
     with open(values_path) as fh:
         for rec in csv.DictReader(fh):
             where = rec["where"]
-            corner = where.split()[0]
+            # "tt", "tt sample 3", or "tt, sigma of 10 samples" for a row's statistic
+            corner = where.split()[0].rstrip(",")
+            if "," in where:
+                statistic[rec["row"]] = where.split(",", 1)[1].strip()
             try:
                 value = float(rec["value"])
             except ValueError:
@@ -106,7 +110,10 @@ def main():
                 missing = True
             else:
                 v = worst(row, got)
-                cells.append(f"{v:.4g}" + (f" ({len(got)} samples)" if row.get("samples") else ""))
+                if name in statistic:
+                    cells.append(f"{v:.4g} ({statistic[name]})")
+                else:
+                    cells.append(f"{v:.4g}" + (f" ({len(got)} samples)" if row.get("samples") else ""))
                 states.append(met(row, v))
         if missing:
             state = "no value (see signoff/pending)"

@@ -75,10 +75,10 @@ does not run at. Unmet rows stand in `signoff/pending` with their reason.
 | ripple_cm_lo | dB | &le; 0.8 | - | - | - | 0.6861 | met |
 | dac_half_step | LSB | &ge; 0.45, &le; 0.55 | 0.5002 | 0.4971 | 0.5007 | 0.4998 | met |
 | ota_pm_cm_margin | deg | &ge; 50 | 58.47 | 59.75 | 68.57 | 55.48 | met |
-| vcbuf_offset | mV | &le; 0.7 | no value | - | - | - | no value (see signoff/pending) |
+| vcbuf_offset | mV | &le; 0.7 | 0.4364 (sigma of 10 samples) | - | - | - | met |
 | span_err_cold | % | &ge; -0.5, &le; 0.5 | -0.3644 | -0.3506 | -0.3506 | -0.2919 | met |
 | span_err_hot | % | &ge; -0.5, &le; 0.5 | -0.3096 | -0.3524 | -0.3524 | -0.3585 | met |
-| dac_pivot | mV | &le; 0.75 | no value | - | - | - | no value (see signoff/pending) |
+| dac_pivot | mV | &le; 0.75 | 0.5861 (sigma of 10 samples) | - | - | - | met |
 | vc_window | V | &ge; 1, &le; 1.45 | 1.183 (10 samples) | 1.404 (10 samples) | 1.24 (10 samples) | 1.065 (10 samples) | met |
 | drift_edge_hot_cold | Hz | &ge; 3196, &le; 3604 | - | 3551 | - | 3305 | met |
 | drift_ripple_hot_cold | dB | &le; 0.8 | - | 0.6492 | - | 0.6397 | met |

@@ -1,19 +1,11 @@
-# psrr_clocked: supply rejection at 1 kHz with the clock toggling at the
-# gated input. Calibrate with the logic, then, in the same draw, the frozen IP
-# with 20 mV of 1 kHz ripple on vdda: from the settled operating point of the
-# small-signal benches (bench::settle_op), the clock held low for 4 ms (six
-# of T2's 0.68 ms time constants after the ripple starts), then running at
-# the ICG's input for one whole period of the ripple. Without the settled
-# operating point the deck began from ngspice's 10 us pseudo-transient, and
-# T2 still rang at 3.3 kHz by 0.1 mV at 4 ms: the first run's figures sat
-# 40..50 dB under the AC figures, clock on and still alike (design failure
-# notes). The 1 kHz part of the
-# differential output is fitted over that period with a slow drift removed.
-# The same deck with the clock held low throughout gives the still figure
-# beside it. Figures: psrr_1k_clk_db, psrr_1k_still_db, code.
-# About an hour a draw: a recorded run (make psrr-clocked), no row. The deck
-# keeps only the outputs: with every node kept, one draw's clocked deck grew
-# to 5 GB.
+# psrr_clocked: 1 kHz supply rejection with the clock toggling at the gated
+# input, after the calibration, in the same draw. The deck starts from the
+# settled operating point (bench::settle_op): from ngspice's own 10 us one, T2
+# still rang by 0.1 mV at 4 ms and the fit read the ring. 20 mV of ripple,
+# the clock low for 4 ms, then running at the ICG's input for one period;
+# the same deck with the clock held low gives the still figure. About an
+# hour a draw, so a recorded run (make psrr-clocked). Only the outputs are
+# kept: with every node one deck grew to 5 GB.
 source [file join [file dirname [file dirname [file normalize [info script]]]] scripts bench.tcl]
 
 set code [dict get [bench::calibrate] code]

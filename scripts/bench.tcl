@@ -205,13 +205,11 @@ proc bench::response {name code file {stim {}} {extra {}} {at {}}} {
 # then must not read them. Any error line, a non-zero exit or a failed
 # measure makes the bench fail: nothing is measured from a broken run.
 #
-# A deck that fails at its start (the pseudo-transient that stands in for its
-# operating point fails, or the transient's first steps do) runs again in
-# copies beside it (NAME_op1.sp ...), each with one change: the logic's
-# outputs at 0 V until its first event (not half the supply), or a
-# pseudo-transient twice as long with the supplies ramped over its first
-# 20 us. A line of the bench's output says which ran; a deck that fails
-# later, or both ways, still fails.
+# A deck that fails at its start (its pseudo-transient, or the first steps
+# after it) runs again in a copy beside it (NAME_op1.sp ...), first with the
+# logic's outputs at 0 V until its first event, then with a pseudo-transient
+# twice as long whose supplies ramp over 20 us. The bench's output says which
+# copy ran. A deck that fails later, or both ways, still fails.
 proc bench::run {path {may_fail {}} {minutes 30}} {
     set undef {{out_undef=\{vdd/2\}} {out_undef=0}}
     set ramp [list "^[bench::started_op]\$" "optran 0 0 0 1u 400u 20u"]
@@ -320,28 +318,17 @@ proc bench::op_path {} {
     return "noopiter gminsteps=0"
 }
 
-# The options of the transient decks that run the logic through d_cosim:
-# Gear, ngspice's own sparse solver, itl1 for the operating point, and
-# xtrtol = 7, which keeps ngspice's usual truncation error control where it
-# would otherwise tighten it to 1 for the d_cosim bridges. KLU failed the
-# first step after the operating point at the span cell's pnp in every deck
-# tried (four calibrations, 1,826 or 2,192 iterations in), also from a
-# settled operating point and with the logic's outputs at 0 V; with rshunt
-# (1e12 ohm from every node) it got past in some decks but took 6.6 times
-# the iterations (design failure notes).
+# Options of the decks that run the logic: Gear and ngspice's own sparse
+# solver. KLU failed their first step at the span cell's pnp, and rshunt
+# multiplied their iterations by 6.6 (design failure notes). xtrtol = 7 keeps
+# the usual truncation error control, which d_cosim's bridges tighten to 1.
 proc bench::logic_options {} {
     return "method=gear itl1=500 xtrtol=7 [bench::op_path]"
 }
 
-# The operating point of the tuner's transient decks (the calibration, the
-# whole IP with its logic, the replica's ramp at the frozen code), a .control
-# line: ngspice's pseudo-transient over 200 us in steps of 1 us, by which
-# every start-up is done. Its default (10 us) ended before the span cell,
-# the pivot and vcbuf had started (about 20 us), so that a transient began
-# from a start-up in progress: at ss_cold the logic's bias_ok input then
-# alternated between the analog and event-driven solutions, elsewhere the
-# first step failed at the span cell's pnp, and in some draws the replica's
-# ramp began with its virtual grounds 0.12 V under their level.
+# Operating point of the tuner's transient decks: a 200 us pseudo-transient,
+# by which every start-up is done. ngspice's default of 10 us ends before the
+# span cell, the pivot and vcbuf have started (about 20 us).
 proc bench::started_op {} {
     return "optran 0 0 0 1u 200u 0"
 }

@@ -24,7 +24,7 @@ foreach {name clock} [list clk [list clk running clk_start $t_on] still {clk low
         "let vo = v(outp) - v(outn)" \
         "wrdata [file join $dir out_$name.txt] vo" \
         ".endc"] \n]
-    bench::run [bench::deck psrr_$name frozen [concat $clock [list release never supply "sin({vdd} $ripple 1k)"]] $tran] {} 90
+    bench::run [bench::deck psrr_$name frozen [concat $clock [list release never supply "sin({vdd} $ripple 1k)"]] $tran] {} 180
     set wave [meas::read_table [file join $dir out_$name.txt] 2]
     set out [meas::amplitude_detrended $wave 1000 $t_on 1 8192]
     bench::figure psrr_1k_${name}_db [expr {20 * log10($ripple / $out)}]

@@ -176,16 +176,18 @@ Second round, on the first cut and the revised vc path
        delta-Vbe current defined across units of the string, less a flat
        part (cell span), so its span follows the law.
      - Rows drift_edge_hot_cold, drift_ripple_hot_cold, drift_edge_cold_hot
-       and drift_ripple_cold_hot (bench ``drift``, ss_hot and ff_cold);
-       ``make drift-mismatch`` over the mismatch run: not run yet (``signoff/pending``, drift_mismatch).
+       and drift_ripple_cold_hot (bench ``drift``, ss_hot and ff_cold), met
+       in CI's run of 489188d: edge 3,305..3,551 Hz, ripple at most 0.65 dB.
+       ``make drift-mismatch`` over the mismatch run: not run yet
+       (``signoff/pending``, drift_mismatch).
    * - S2
      - THD misses at ff_cold (-43.7 dB against -50).
      - high
      - The rcells got 1.1 times the overdrive (segments and capacitors
        resized), and T1 runs at half gain with T2 at 6/7, so T2's input
        rcells see half the swing (per-section THD found them the source).
-     - Row thd at every corner; the per-section runs are in the design
-       failure notes.
+     - Row thd at every corner (-53.0 dB at ff_cold, the worst, in CI's run
+       of 489188d); the per-section runs are in the design failure notes.
    * - S3
      - The replica measures a large-signal conductance, so the filter ran 3%
        slow at ff_cold.
@@ -210,7 +212,8 @@ Second round, on the first cut and the revised vc path
        (``signoff sim`` function on b94ea95); at ss_cold 0.22 mV, 0.29 mV
        and 0.93 ms, idd 162 uA (the same on the merged main of 4fcc1a8 and
        h-replica); rows vcm_search, vcm_off and out_settle at every corner
-       in CI.
+       in CI (CI's run of 489188d: vcm_search 0.19..0.49 mV, vcm_off
+       0.21..0.59 mV, out_settle 0.92..0.95 ms).
    * - S5
      - The psrr rows never saw the clock, and nominal draws mean nothing for a
        symmetric circuit.

@@ -342,6 +342,12 @@ names the run that showed it (schematic level unless said).
   the settled operating point of the small-signal benches
   (bench::settle_op, 5 ms of pseudo-transient) before their ripple and
   clock.
+- Then: `make psrr-clocked` on 2a68899 (tt, 10 draws, run niced beside a CI
+  run) gave no figure. Draws 1..6 stopped at their calibration's 30-minute
+  time-out, and draws 7..10 calibrated and ran their clocked deck into its
+  90-minute time-out after about 75 minutes of CPU each.
+- Fix: the clocked deck's time-out is 180 minutes and the bench's 240. The
+  run is not repeated yet (signoff/pending, psrr_1k_clocked).
 
 ## The replica's ramp at the frozen code began from an unsettled state
 - Seen: CI's run of 489188d gave tau_err_pct +3.68% in the ninth draw at

@@ -220,8 +220,8 @@ Second round, on the first cut and the revised vc path
      - medium
      - ``psrr`` runs over the mismatch run in CI; the clocked 1 kHz figure is
        a recorded run over the whole mismatch run.
-     - ``make psrr-clocked``: see ``signoff/pending``, psrr_1k_clocked, for the draws of
-       ``make psrr-clocked`` on ea44324 and what each gave.
+     - ``make psrr-clocked``: no figure yet. ``signoff/pending``,
+       psrr_1k_clocked, says what its runs on ea44324 and 2a68899 gave.
    * - S6
      - The common-mode loop had 0.5 degree of margin, and the resizing took
        it under 45 (43.8 degrees at ff_cold).

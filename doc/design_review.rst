@@ -194,8 +194,9 @@ Second round, on the first cut and the revised vc path
      - medium
      - The replica's precharge taps sit at 1.020 times its input taps,
        which centres the typical tau error and the large-signal part
-       (``cal`` on b94ea95: tau_err_pct -1.30% at tt, -1.10 ff_cold, -0.30
-       ss_hot, +0.27 ss_cold; g_ls_ratio 1.004 at tt, 1.025 at ff_cold).
+       (CI's run of d6c0851: tau_err_pct -1.13% at tt, -1.44 ff_cold, -0.71
+       ss_hot, +0.32 ss_cold, and -2.05..+1.35% over the 40 mismatch
+       draws; g_ls_ratio 1.004 at tt, 1.025 at ff_cold).
      - ``cal`` prints ``g_ls_ratio``; rows tau and tau_mismatch; ``ac``'s edge
        at every corner with its margin.
    * - S4

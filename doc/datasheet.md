@@ -60,9 +60,9 @@ one. The frozen code is the nearest one: at freeze the DAC rises by half a
 step. Then the comparator powers down and the replica's OTA loses its bias,
 and about 1 us later its rail (its virtual grounds held at its own common
 mode, vcmr, so the filter's vcm does not move); cal_done rises, and the logic
-gates its own clock with the kit's ICG. The search takes 66 cycles from rst_n's release to cal_done (65.5
-measured at every corner, bench `cal`, schematic, the whole sign-off run of
-2026-12-24).
+gates its own clock with the kit's ICG. The search takes 66 cycles from
+rst_n's release to cal_done (65.5 measured at every corner, bench `cal`,
+schematic, CI's run of d6c0851).
 
 The sequence of one bit, in clock cycles after the bit starts: 0..1
 precharge, 2..7 ramp, 8 strobe (the comparator decides 100..250 ns into it at
@@ -79,26 +79,24 @@ drawn by scripts/plot_datasheet.py, `make plots`):
 
 ![response at the four corners](response.png)
 
-Main figures of the first cut, schematic, from the whole sign-off run of
-2026-12-24 that the README's table names (tt unless said). They do not
-describe the present circuit, whose whole run is not recorded yet (see the
-README); the present circuit's figures so far are in the design failure
-notes and the review table, each with its run (for example THD at ff_cold
--52.46 dB, `signoff sim` thd on 02170b7).
+Main figures, schematic, from CI's run of d6c0851 that the README's table
+names (tt unless said):
 
 | figure | value | bench |
 |---|---|---|
-| passband edge (highest -0.5 dB crossing) | 3,328 Hz; 3,206..3,387 Hz over the four corners | ac |
-| ripple, DC to the edge | 0.60 dB; 0.60..0.62 dB over the corners | ac |
-| least stopband loss, 4.8 to 100 kHz | 41.2 dB at every corner | ac |
-| gain at 1 kHz, after the whole start-up | -0.46 dB (the ideal response: -0.44 dB) | function |
-| THD, 1 kHz, 400 mVpp differential | -62.1 dB; -74.5 dB at ss_hot; **-43.7 dB at ff_cold (not met: limit -50 dB)** | thd |
-| output noise, 300 to 3,400 Hz (.noise, code frozen) | 92 uVrms; 83..97 uVrms over the corners | noise |
-| supply current after calibration | 254 uA | function |
+| passband edge (highest -0.5 dB crossing) | 3,431 Hz; 3,355..3,443 Hz over the four corners | ac |
+| ripple, DC to the edge | 0.63 dB; 0.63..0.64 dB over the corners | ac |
+| least stopband loss, 4.8 to 100 kHz | 41.5 dB at every corner | ac |
+| gain at 1 kHz, after the whole start-up | -0.44 dB (the ideal response: -0.44 dB) | function |
+| THD, 1 kHz, 400 mVpp differential | -67.0 dB; -53.0 dB at ff_cold, the worst corner | thd |
+| calibrated at one end of -20..85 C and run at the other (ss_hot, ff_cold) | edge 3,305..3,551 Hz, ripple at most 0.65 dB | drift |
+| output noise, 300 to 3,400 Hz (.noise, code frozen) | 106 uVrms; 96..110 uVrms over the corners | noise |
+| supply current after calibration, replica powered down | 229 uA | function |
 | calibration time, rst_n to cal_done | 65.5 clock cycles at every corner | cal |
-| replica time constant against 6 us | +1.4%; -0.1..+2.9% over the corners and 40 mismatch samples | cal |
-| frozen code | 45; 15 (ff_cold) .. 99 (ss_hot); 13..105 over the mismatch samples | cal |
-| supply rejection at 1 kHz (AC, clock still) | over 85 dB in every sample | psrr |
+| replica time constant against 6 us | -1.1%; -2.0..+1.4% over the corners and 40 mismatch samples | cal |
+| frozen code | 55; 28 (ff_cold) .. 93 (ss_hot); 27..94 over the mismatch samples | cal |
+| vc at the frozen code | 1.19 V; 1.07..1.40 V over the corners and samples | cal |
+| supply rejection at 1 kHz (AC, clock still) | over 88 dB in every sample | psrr |
 
 ## Blocks
 

@@ -38,6 +38,7 @@ test: rtl
 	tclsh tests/test_meas.tcl
 	tclsh tests/test_draws.tcl
 	tclsh tests/test_settling.tcl
+	tclsh tests/test_cache.tcl
 	mkdir -p build
 	tclsh cells/gen_dacstr.tcl build/dacstr.sp
 	cmp -s build/dacstr.sp cells/dacstr.sp || { echo "cells/dacstr.sp differs from what cells/gen_dacstr.tcl types"; exit 1; }

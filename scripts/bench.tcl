@@ -11,6 +11,7 @@
 #   bench::run PATH                            run ngspice; error on any failure
 #   bench::value LOG NAME                      a 'name = number' the deck printed
 #   bench::calibrate ?AT?                      the logic's calibration; a dict
+#                                              (one run's, shared: bench::reused)
 #   bench::response NAME CODE FILE ...         the frozen IP's AC response
 #   bench::figure NAME VALUE                   print a figure for the tool
 #   bench::level WAVE T0 T1                    mean of a waveform over T0..T1
@@ -432,6 +433,13 @@ proc bench::calibrate {{at {}} {stim {}} {deck_name {}}} {
     variable period
     variable t_release
     variable strobes
+    # A temperature or supply equal to the corner's own is no move: the deck
+    # is then the corner's own calibration, and may be one that already ran.
+    foreach {key name} {temp TEMP vdd VDD} {
+        if {[dict exists $at $key] && [dict get $at $key] == [bench::setting $name]} {
+            dict unset at $key
+        }
+    }
     set vdd [bench::vdd $at]
     set half [expr {$vdd / 2}]
     set cycles 140
@@ -450,6 +458,9 @@ proc bench::calibrate {{at {}} {stim {}} {deck_name {}}} {
         lappend strobe_names strobe$k
     }
     set kinds [expr {$stim eq {} ? {windowed fine} : {fine}}]
+    # The calibration that another bench run of this sign-off run made from
+    # the same deck and inputs (bench::reused), or this one's.
+    set key {}
     foreach kind $kinds {
         if {$kind eq "windowed"} {
             set steps [list $limiter]
@@ -493,8 +504,18 @@ proc bench::calibrate {{at {}} {stim {}} {deck_name {}}} {
             "meas tran yn_max max v(xdut.yn) from=$from to=\$&t_search" \
             "meas tran yn_min min v(xdut.yn) from=$from to=\$&t_search" \
             ".endc"
-        set text [bench::run [bench::deck $deck_name live $stim [join $lines \n] tuner $at] \
-            [concat {t_done} $strobe_names]]
+        set path [bench::deck $deck_name live $stim [join $lines \n] tuner $at]
+        if {$key eq {}} {
+            set key [bench::deck_key $path]
+            set result [bench::reused $key $path]
+            if {$result ne {}} {
+                return $result
+            }
+        }
+        if {[catch {bench::run $path [concat {t_done} $strobe_names]} text]} {
+            bench::release $key {}
+            error $text
+        }
         if {[bench::value $text done_level] < $half} {
             continue
         }
@@ -503,6 +524,7 @@ proc bench::calibrate {{at {}} {stim {}} {deck_name {}}} {
         }
     }
     if {[bench::value $text done_level] < $half} {
+        bench::release $key {}
         error "bench: cal_done never rose in $cycles cycles: the calibration did not end"
     }
     set code 0
@@ -516,7 +538,138 @@ proc bench::calibrate {{at {}} {stim {}} {deck_name {}}} {
     foreach name {yp_max yp_min yn_max yn_min} {
         dict set result $name [bench::value $text $name]
     }
+    bench::release $key $result $path
     return $result
+}
+
+# Calibrations shared between the bench runs of one sign-off run. Several
+# benches calibrate the same draw at the same corner (ac, thd, psrr, noise
+# and cal at each corner's nominal draw; psrr and cal in the ten draws at
+# tt), each with a deck that ngspice runs the same way to the last digit.
+# The first run to reach a deck runs it and files its result under the
+# deck's key in build/calcache; a run that reaches the same key later takes
+# that result, and one that reaches it while the deck runs waits for it. The
+# key is the SHA-256 of the deck with its run folder's path taken out, of
+# every file that it includes outside the kit (recursively: the header with
+# the corner and seed, the cells, the logic's deck), of the logic's .vvp and
+# of ngspice's start-up file, comment lines left out: a deck that differs in
+# any other line of them is run again. A run that reuses a result says so in its output and keeps a note
+# (NAME.reused) and a copy of the log (NAME.reused.log) in its folder.
+namespace eval bench {
+    variable cache [file join $root build calcache]
+    variable polls 1800
+}
+
+proc bench::deck_key {path} {
+    set dir [file dirname $path]
+    set parts [list [bench::deck_text $path $dir]]
+    set vvp [file join $dir ruftune_cosim.vvp]
+    if {[file exists $vvp]} {
+        lappend parts [bench::sha256 [file normalize [file readlink $vvp]]]
+    }
+    if {[info exists ::env(SPICE_USERINIT_DIR)]} {
+        set init [file join $::env(SPICE_USERINIT_DIR) .spiceinit]
+        if {[file exists $init]} {
+            lappend parts [bench::read_file $init]
+        }
+    }
+    set fh [file tempfile tmp]
+    fconfigure $fh -translation binary
+    puts -nonewline $fh [encoding convertto utf-8 [join $parts "\n==== part\n"]]
+    close $fh
+    set key [bench::sha256 $tmp]
+    file delete $tmp
+    return $key
+}
+
+# A deck's text with every file it includes outside the kit in its place, the
+# run folder's path as RUN, and no comment line (the netlist's first line
+# names its bench).
+proc bench::deck_text {path dir} {
+    set kit [expr {[info exists ::env(PDK_ROOT)] ? [file normalize $::env(PDK_ROOT)] : "/nonexistent"}]
+    set out {}
+    foreach line [split [bench::read_file $path] \n] {
+        if {[regexp {^\s*\*} $line]} {
+            continue
+        }
+        lappend out [string map [list $dir RUN] $line]
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> name]} {
+            set file [file normalize [file join [file dirname $path] $name]]
+            if {[string first $kit/ $file] == 0} {
+                continue
+            }
+            if {![file exists $file]} {
+                error "bench: $path includes $file, which is missing"
+            }
+            lappend out "==== [string map [list $dir RUN] $name]" [bench::deck_text $file $dir] "==== end"
+        }
+    }
+    return [join $out \n]
+}
+
+proc bench::read_file {path} {
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    return $text
+}
+
+proc bench::sha256 {path} {
+    return [lindex [exec sha256sum $path] 0]
+}
+
+# The result filed under KEY, after waiting for a run that holds its lock;
+# or {} with the lock now this run's (it then runs the deck and calls
+# bench::release). A lock whose run has ended without a result is taken over.
+proc bench::reused {key path} {
+    variable cache
+    variable polls
+    file mkdir $cache
+    set result [file join $cache $key.result]
+    set lock [file join $cache $key.lock]
+    for {set k 0} {$k < $polls} {incr k} {
+        if {[file exists $result]} {
+            set filed [bench::read_file $result]
+            set from [dict get $filed folder]
+            set name [file rootname [file tail $path]]
+            set fh [open [file join [file dirname $path] $name.reused] w]
+            puts $fh "[file tail $path] is the deck that ran in $from (key $key); its result is taken from there"
+            close $fh
+            if {[file exists [file join $from $name.log]]} {
+                file copy -force [file join $from $name.log] [file join [file dirname $path] $name.reused.log]
+            }
+            puts "note: [file tail $path] ran in $from with the same text and inputs; its calibration is taken from there"
+            return [dict get $filed result]
+        }
+        if {![catch {open $lock {WRONLY CREAT EXCL}} fh]} {
+            puts $fh [pid]
+            close $fh
+            return {}
+        }
+        if {[catch {string trim [bench::read_file $lock]} owner] || ($owner ne "" && ![file exists /proc/$owner])} {
+            file delete $lock
+            continue
+        }
+        after 2000
+    }
+    error "bench: the calibration filed as $key in $cache did not end in $polls polls"
+}
+
+# File RESULT (from the deck at PATH) under KEY, or give up KEY's lock with
+# nothing filed when RESULT is empty (the calibration failed here).
+proc bench::release {key result {path {}}} {
+    variable cache
+    if {$key eq {}} {
+        return
+    }
+    if {$result ne {}} {
+        set tmp [file join $cache $key.[pid]]
+        set fh [open $tmp w]
+        puts $fh [list folder [file dirname $path] result $result]
+        close $fh
+        file rename -force $tmp [file join $cache $key.result]
+    }
+    file delete [file join $cache $key.lock]
 }
 
 # The mean of a waveform {{t v} ...} over T0..T1, from 100 points.

@@ -11,7 +11,7 @@
 #   make drift-mismatch            bench drift over the 10-draw mismatch run at ss_hot and ff_cold
 #   make psrr-clocked              bench psrr_clocked over the 10-draw mismatch run at tt (hours)
 #   make psrr-mismatch             bench psrr over the 10-draw mismatch run at ss_cold and ff_cold
-#   make crossings                 each block's shortest bench at the five crossings
+#   make crossings                 each block's shortest bench at the five crossings (nominal draw)
 #   make review-r2                 a planted replica OTA offset, seen in cal's tau at tt (a copy in build/)
 #   make review-r5 / review-r10    rst_n part-way up the supply / overload, at every corner
 
@@ -90,7 +90,7 @@ psrr-mismatch: rtl
 crossings: rtl
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$corner $$bench; done; done | \
-	    xargs -P $(JOBS) -n 2 sh -c 'signoff sim benches/crossings.toml $$1 --corner $$0 --out build/crossings/$$1.$$0 > build/crossings/$$1.$$0.log 2>&1; echo "$$0 $$1: exit $$?"'
+	    xargs -P $(JOBS) -n 2 sh -c 'signoff sim benches/crossings.toml $$1 --corner $$0 --samples 0 -j 1 --out build/crossings/$$1.$$0 > build/crossings/$$1.$$0.log 2>&1; echo "$$0 $$1: exit $$?"'
 	cat build/crossings/*.log
 
 review-r2: rtl

@@ -111,12 +111,13 @@ First review of the plan
      - The comparator's output sits at a rail when off; the THD window opens
        5 ms after the tone; vcbuf is checked over 5..60 pF.
      - ``cal`` prints ``cmp_off_v``; ``thd``; ``vcbuf_loop``. ``make
-       review-r10`` (bench ``overload``): on 9aac49e at tt (schematic), 800 mVpp for
-       3 ms gave a differential output peak of 382 mV; 2.34 ms after the
-       drop the output was within 1% of the deck that never overloaded
-       (T2's own ring from the amplitude step included), 0.02% from 5 ms
-       on, and vcm moved 0.02 mV. The other three corners and the commits
-       since are not run yet (``signoff/pending``, review_r10_overload).
+       review-r10`` (bench ``overload``) on a33e215 at the four corners
+       (2026-12-25, schematic): 800 mVpp for 3 ms gave a differential
+       output peak of 381..390 mV; 2.29..2.34 ms after the drop the output
+       was within 1% of the deck that never overloaded (T2's own ring from
+       the amplitude step included), 0.021..0.023% from 5 ms on, and vcm
+       moved 0.03..0.07 mV (codes 55, 93, 88, 28 at tt, ss_hot, ss_cold,
+       ff_cold).
 
 Second review of the plan
 -------------------------
@@ -245,7 +246,11 @@ Second round, on the first cut and the revised vc path
        string's own unit, less a flat part, so I R follows T and the
        resistor's tempco cancels (cell span; the residue of the linear law
        against (T / 300.15)^1.2 is -0.36% at both ends).
-     - Rows span_err_cold and span_err_hot (``dac``, every corner).
+     - Rows span_err_cold and span_err_hot (``dac``, every corner). At the
+       corner crossings (``make crossings``, dac on a33e215, schematic) ff
+       at 85 C and 1.62 V gives -0.54% (R and C high) and -0.67% (low) at
+       85 C, outside +-0.5%: the span cell's output runs short of headroom
+       at the lowest supply (``signoff/pending``, crossing_span_hot).
    * - V3
      - vcbuf's offset is a pivot error that one calibration can't remove.
      - high

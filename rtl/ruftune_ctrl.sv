@@ -41,7 +41,16 @@
 // bias_ok falling during the search (before the freeze): the search aborts,
 // the replica and comparator are switched off, code returns to 64 with
 // half = 0, the retry count is cleared, and the logic waits with everything
-// off until bias_ok is high again, then starts a fresh search. After the
+// off until bias_ok is high again, then starts a fresh search.
+//
+// bias_ok rising late: when the logic, out of reset, has seen bias_ok low
+// (rst_n released on a supply ramp, or bias lost), it waits 32 cycles after
+// bias_ok is high again before it starts. bias_ok rises at 1.46..1.56 V, and
+// the supply may still be climbing to 1.62 V or more; the span, pivot and
+// vcbuf cells settle some 20 us after it. On a 100 us ramp with rst_n
+// released at 30 us, a search that started at once froze 63 at ss_hot
+// against 93 (design review R5). With bias_ok already high at the release,
+// the search starts at edge 3 as below. After the
 // freeze bias_ok is ignored (the clock is stopped); rst_n restarts everything.
 //
 // rst_n: asserted asynchronously at any time (also with the clock gated: it
@@ -73,6 +82,7 @@ module ruftune_ctrl_core (
     localparam logic [6:0] CODE_MID  = 7'd64;
     localparam logic [3:0] CYC_RUN   = 4'd2;   // first ramp cycle
     localparam logic [3:0] CYC_STRB  = 4'd8;   // strobe cycle (2 + 6)
+    localparam logic [5:0] LATE_WAIT = 6'd32;  // cycles after a late bias_ok
 
     typedef enum logic [1:0] {
         S_WAIT   = 2'd0,   // out of reset, waiting for bias_ok
@@ -106,6 +116,8 @@ module ruftune_ctrl_core (
     logic       retry;    // the second pass is running
     logic       seen0;    // the comparator gave a 0 in this pass
     logic       seen1;    // the comparator gave a 1 in this pass
+    logic       late;     // bias_ok was seen low out of reset
+    logic [5:0] waited;   // cycles with bias_ok high since then
 
     // Decision at the end of the strobe cycle (used only when cyc == CYC_STRB).
     logic [6:0] trial_mask;
@@ -129,6 +141,8 @@ module ruftune_ctrl_core (
             retry    <= 1'b0;
             seen0    <= 1'b0;
             seen1    <= 1'b0;
+            late     <= 1'b0;
+            waited   <= 6'd0;
             code     <= CODE_MID;
             half     <= 1'b0;
             rep_en   <= 1'b0;
@@ -142,7 +156,12 @@ module ruftune_ctrl_core (
         end else begin
             case (state)
                 S_WAIT: begin
-                    if (bias_s) begin
+                    if (!bias_s) begin
+                        late     <= 1'b1;
+                        waited   <= 6'd0;
+                    end else if (late && waited != LATE_WAIT) begin
+                        waited   <= waited + 6'd1;
+                    end else begin
                         // start a pass: MSB trial, precharge
                         state    <= S_SEARCH;
                         rep_en   <= 1'b1;

@@ -353,7 +353,10 @@ proc bench::value {text name} {
 # 1 ns steps in a mismatch run at tt; the deck holds steps under 5 ns only
 # through the strobe cycles and 20 ns elsewhere (bench::strobe_windows), which
 # gave the same codes for less (doc/failures.md). A deck whose strobes did
-# not all fall in their windows is run again with 5 ns steps throughout.
+# not all fall in their windows is run again with 5 ns steps throughout, and
+# so is one whose log holds d_cosim's error "time reversal ... in Icarus Shim
+# VPI" (ngspice rejected a step after Icarus had passed it; seen once, at
+# ss_cold and 1.52 V).
 #
 # STIM adds to the fixture's settings (a supply ramp, another release), and
 # then its key from (default the release) is the time the 140 cycles count
@@ -513,6 +516,10 @@ proc bench::calibrate {{at {}} {stim {}} {deck_name {}}} {
             }
         }
         if {[catch {bench::run $path [concat {t_done} $strobe_names]} text]} {
+            if {$kind eq "windowed" && [string match "*time reversal*Icarus*" $text]} {
+                puts "note: [file tail $path]'s log holds d_cosim's time reversal error; the deck runs again in 5 ns steps"
+                continue
+            }
             bench::release $key {}
             error $text
         }
@@ -542,13 +549,14 @@ proc bench::calibrate {{at {}} {stim {}} {deck_name {}}} {
     return $result
 }
 
-# Calibrations shared between the bench runs of one sign-off run. Several
-# benches calibrate the same draw at the same corner (ac, thd, psrr, noise
-# and cal at each corner's nominal draw; psrr and cal in the ten draws at
-# tt), each with a deck that ngspice runs the same way to the last digit.
-# The first run to reach a deck runs it and files its result under the
-# deck's key in build/calcache; a run that reaches the same key later takes
-# that result, and one that reaches it while the deck runs waits for it. The
+# Calibrations shared between bench runs. Several benches calibrate the
+# same draw at the same corner (ac, thd, psrr, noise and cal at each corner's
+# nominal draw; psrr and cal in the ten draws at tt), each with a deck that
+# ngspice runs the same way to the last digit. The first run to reach a deck
+# runs it and files its result under the deck's key in build/calcache (which
+# make clean empties, and CI starts without); a run that reaches the same key
+# later takes that result, and one that reaches it while the deck runs waits
+# for it. The
 # key is the SHA-256 of the deck with its run folder's path taken out, of
 # every file that it includes outside the kit (recursively: the header with
 # the corner and seed, the cells, the logic's deck), of the logic's .vvp and
@@ -642,17 +650,28 @@ proc bench::reused {key path} {
             return [dict get $filed result]
         }
         if {![catch {open $lock {WRONLY CREAT EXCL}} fh]} {
-            puts $fh [pid]
+            puts $fh [bench::process [pid]]
             close $fh
             return {}
         }
-        if {[catch {string trim [bench::read_file $lock]} owner] || ($owner ne "" && ![file exists /proc/$owner])} {
+        if {[catch {string trim [bench::read_file $lock]} owner] || ($owner ne "" && [bench::process [lindex $owner 0]] ne $owner)} {
             file delete $lock
             continue
         }
         after 2000
     }
     error "bench: the calibration filed as $key in $cache did not end in $polls polls"
+}
+
+# A process as its id and start time (in clock ticks after boot, from
+# /proc), so that a lock is not held by a later process that got its id; or
+# {} when it has ended.
+proc bench::process {id} {
+    if {[catch {bench::read_file /proc/$id/stat} stat]} {
+        return {}
+    }
+    set fields [split [string trim [string range $stat [string last ")" $stat] end]]]
+    return [list $id [lindex $fields 20]]
 }
 
 # File RESULT (from the deck at PATH) under KEY, or give up KEY's lock with

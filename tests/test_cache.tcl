@@ -77,7 +77,9 @@ bench::release $key_c {}
 set dead [exec sh -c {echo $$}]
 write [file join $bench::cache $key_c.lock] "$dead\n"
 check "a lock whose run has ended is taken over" [expr {[bench::reused $key_c $c] eq {}}]
-write [file join $bench::cache $key_c.lock] "[pid]\n"
+write [file join $bench::cache $key_c.lock] "[pid] 1\n"
+check "a lock with a live id but another start time is taken over" [expr {[bench::reused $key_c $c] eq {}}]
+write [file join $bench::cache $key_c.lock] "[bench::process [pid]]\n"
 fails_with "a lock held by a live run is waited for, a count of polls at most" {bench::reused $key_c $c} "*did not end in 3 polls*"
 
 file delete -force $scratch

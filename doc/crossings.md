@@ -54,7 +54,39 @@ no crossing ran the drift bench.
 
 ## DAC, calibration and response
 
-Not run yet. `dac`, `cal` and `ac` at the five crossings were started on
-e1cfa62 behind the sign-off run and stopped unfinished when that commit's
-decks were found to fail at their start at ss_cold; they are listed in
-`signoff/pending` (crossings_tuner).
+`dac`, `cal` and `ac` (nominal draw; `dac` also prints its mismatch run of
+10 draws, for its pivot) on a33e215 with its Makefile's crossings target
+run as `make crossings CROSSING_BENCHES="cal ac"` and dac separately
+(2026-12-25, schematic). The tuner and the filter are those of the present
+circuit. The span ratio is the DAC's span above the pivot at -20 and 85 C over
+its value at 27 C against (T / 300.15 K)^1.2, at the crossing's supply.
+
+| crossing | span_err_cold (%) | span_err_hot (%) | code | tau_err (%) | vc (V) | edge (Hz) | ripple (dB) |
+|---|---|---|---|---|---|---|---|
+| ff, 85 C, 1.62 V | -0.28 | **-0.67** | 27 | -1.46 | 1.134 | 3,432 | 0.61 |
+| ss, -20 C, RC low | +0.01 | -0.25 | 66 | -0.59 | 1.172 | 3,375 | 0.65 |
+| ff, 85 C, RC high | -0.25 | **-0.54** | 49 | -0.52 | 1.223 | 3,436 | 0.63 |
+| tt, 1.62 V | -0.33 | -0.47 | 55 | -0.85 | 1.187 | 3,420 | 0.64 |
+| tt, 1.98 V | -0.35 | -0.30 | 55 | -1.31 | 1.188 | 3,436 | 0.64 |
+
+The calibration and the response meet their rows at every crossing: tau
+within -1.5..-0.5% (limit +-4%), the edge 3,375..3,436 Hz (limit
+3,196..3,604 Hz), ripple at most 0.65 dB (limit 0.8), every search done in
+65.5 cycles, the code 27..66 (8 to spare at each end is the plan). The DAC's
+span at 85 C falls short at 1.62 V: -0.47% at tt, -0.54% and -0.67% at ff
+with R and C high and low, against +-0.5%, where the four corners give -0.31
+to -0.36% and tt at 1.98 V gives -0.30%. The shortfall grows as the supply
+falls, so it is the span cell's output stack (two 4/20 lvt PMOS at about
+0.6 V of overdrive, into a string top near 0.8 V at 85 C) running short of
+headroom, not the delta-Vbe law. It is not mended yet and stands in
+`signoff/pending` (crossing_span_hot). Its weight on the product shows in
+the drift rows at ff, which step between -20 C at 1.98 V and 85 C at 1.62 V
+(both ways) with the code held, and met with edges of 3,305 and 3,474 Hz
+(CI's run of d6c0851, schematic).
+
+The first start of these runs, on a33e215's Makefile, ran the cal bench's
+whole mismatch run (11 draws) at each crossing and was stopped; the
+crossings target now runs the nominal draw alone (`--samples 0 -j 1`). The
+dac runs above at four crossings are from that start, the one at tt,
+1.98 V from a run of its own; their mismatch spreads are printed in their
+logs, not judged.

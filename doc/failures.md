@@ -365,6 +365,30 @@ names the run that showed it (schematic level unless said).
   draw, vc after power-down within 0.002 mV of vc with the replica running
   (1.0 mV before).
 
+## The crossings ran the cal bench's whole mismatch run
+- Seen: `make crossings` on a33e215 loaded the machine 33 deep: each of its
+  cal runs was running 11 draws.
+- Cause: cal carries rows with samples (tau_mismatch, vc_window), and
+  `signoff sim` runs a bench's samples wherever it is asked for a corner;
+  with each of seven runs at once taking eight workers, every deck ran at a
+  quarter speed, near the decks' time-outs.
+- Fix: the crossings target runs the nominal draw alone, one worker a run
+  (`--samples 0 -j 1`). The dac runs already done were kept; their mismatch
+  spreads stand in their logs, unjudged.
+
+## A calibration at 1.52 V stopped on d_cosim's time reversal
+- Seen: `make review-r5` on a33e215 failed at ss_cold: the calibration held
+  at 1.52 V printed "Error: time reversal (5.50239e-06->5.502360161e-06) in
+  Icarus Shim VPI!" 21 times, each about 0.5 us after a clock edge, and the
+  bench fails any error line. Its search ran to cal_done at 68.5 us as the
+  others did. No other deck of that run, of the crossings or of CI's runs
+  holds the line.
+- Cause: ngspice rejected a time step after d_cosim had let Icarus run past
+  it (by 30 ps here); the shim reports it and goes on. Whether it happens
+  depends on the step sequence, not on the circuit's state.
+- Fix: bench::calibrate runs such a deck again in 5 ns steps throughout,
+  as it does for a deck whose strobes missed their windows.
+
 ## CI over its 35 minutes
 - Seen: on a clean clone of 489188d, .ci/run's make check took 3,530 s
   (the sign-off's spec check 3,104 s, its faults 343 s; the verdict failed
@@ -382,6 +406,28 @@ names the run that showed it (schematic level unless said).
   (.options bypass=1) ran the tt deck 25% faster but froze code 55 where the
   full evaluation froze 54, so it is not used. The rows' sample counts are
   the specification's. CI stays over its 35 minutes.
+- Then: the project's CI (on its own machine, with a limit of 7,200 s) did
+  not finish on a commit of this issue. Scratch copies of the tt calibration
+  deck of a33e215's parent (`signoff sim` cal at tt, schematic): its 250 s
+  are 154 s of device evaluation (666 BSIM4 devices, 258 of them the DAC's
+  switch tree), 54 s of factoring and 14 s of solving, over 12,165 time
+  points and 44,194 iterations. KLU again stopped at 1 ns ("Timestep too
+  small", the span cell's pnp) after 18,050 iterations of operating point;
+  a 40 ns step limit outside the strobe windows, in place of 20 ns, took
+  10,862 points and 188 s against 205 s, too little to be worth a second
+  look at the replica's extremes.
+- Fix: the calibration is run once for each deck and shared. About 80 bench
+  runs calibrate, but ac, thd, psrr, noise and cal each calibrate the
+  nominal draw at each corner, psrr and cal the same ten draws at tt, and
+  drift's calibration at the corner's own temperature and supply is the
+  corner's: some 30 of the 80 decks are the same, to the byte, as another.
+  bench::calibrate keys its deck by the SHA-256 of its text and of all it
+  includes outside the kit (header, netlist, cells, the logic's .vvp and
+  ngspice's start-up file); the first run to reach a key runs the deck and
+  files its result in build/calcache, and a later one takes it, saying so in
+  its output, with a note and a copy of the log in its folder
+  (tests/test_cache.tcl). `signoff sim` noise then thd at tt (schematic):
+  thd took noise's calibration (code 55), noise 105.92 uVrms as before.
 
 ## CI's report of the bench times crashed
 - Seen: .ci/run ended with a Python StopIteration after the sign-off run

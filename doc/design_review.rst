@@ -224,6 +224,10 @@ Second round, on the first cut and the revised vc path
        a recorded run over the whole mismatch run.
      - ``make psrr-clocked``: no figure yet. ``signoff/pending``,
        psrr_1k_clocked, says what its runs on ea44324 and 2a68899 gave.
+       ``make psrr-mismatch`` on a33e215 (2026-12-25, schematic, AC
+       analysis, clock still, 10 draws each): 85.5..109.3 dB at 1 kHz and
+       84.5..101.0 dB at 100 kHz at ss_cold, 87.6..106.4 dB and
+       86.9..108.7 dB at ff_cold (limits 40 and 30 dB).
    * - S6
      - The common-mode loop had 0.5 degree of margin, and the resizing took
        it under 45 (43.8 degrees at ff_cold).

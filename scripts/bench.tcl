@@ -353,10 +353,7 @@ proc bench::value {text name} {
 # 1 ns steps in a mismatch run at tt; the deck holds steps under 5 ns only
 # through the strobe cycles and 20 ns elsewhere (bench::strobe_windows), which
 # gave the same codes for less (doc/failures.md). A deck whose strobes did
-# not all fall in their windows is run again with 5 ns steps throughout, and
-# so is one whose log holds d_cosim's error "time reversal ... in Icarus Shim
-# VPI" (ngspice rejected a step after Icarus had passed it; seen once, at
-# ss_cold and 1.52 V).
+# not all fall in their windows is run again with 5 ns steps throughout.
 #
 # STIM adds to the fixture's settings (a supply ramp, another release), and
 # then its key from (default the release) is the time the 140 cycles count
@@ -516,10 +513,6 @@ proc bench::calibrate {{at {}} {stim {}} {deck_name {}}} {
             }
         }
         if {[catch {bench::run $path [concat {t_done} $strobe_names]} text]} {
-            if {$kind eq "windowed" && [string match "*time reversal*Icarus*" $text]} {
-                puts "note: [file tail $path]'s log holds d_cosim's time reversal error; the deck runs again in 5 ns steps"
-                continue
-            }
             bench::release $key {}
             error $text
         }

@@ -96,7 +96,7 @@ names (tt unless said):
 | replica time constant against 6 us | -1.1%; -2.0..+1.4% over the corners and 40 mismatch samples | cal |
 | frozen code | 55; 28 (ff_cold) .. 93 (ss_hot); 27..94 over the mismatch samples | cal |
 | vc at the frozen code | 1.19 V; 1.07..1.40 V over the corners and samples | cal |
-| supply rejection at 1 kHz (AC, clock still) | over 88 dB in every sample | psrr |
+| supply rejection at 1 kHz (AC, clock still) | over 88 dB in every sample at tt; 85.5 dB and 87.6 dB the least of 10 samples at ss_cold and ff_cold (make psrr-mismatch on a33e215) | psrr |
 
 ## Blocks
 

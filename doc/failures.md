@@ -386,8 +386,12 @@ names the run that showed it (schematic level unless said).
 - Cause: ngspice rejected a time step after d_cosim had let Icarus run past
   it (by 30 ps here); the shim reports it and goes on. Whether it happens
   depends on the step sequence, not on the circuit's state.
-- Fix: bench::calibrate runs such a deck again in 5 ns steps throughout,
-  as it does for a deck whose strobes missed their windows.
+- Tried: running such a deck again in 5 ns steps throughout, as
+  bench::calibrate does for a deck whose strobes missed their windows. On
+  1facd05 the 5 ns deck stopped the same way, at the same time (29 lines),
+  so the retry was taken out again.
+- Not fixed: R5 at ss_cold has no figure (signoff/pending,
+  review_r5_rst_partway). The bench still fails any error line of a log.
 
 ## CI over its 35 minutes
 - Seen: on a clean clone of 489188d, .ci/run's make check took 3,530 s

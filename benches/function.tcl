@@ -16,12 +16,11 @@ set dir [bench::setting DIR]
 set t0 2.5e-3
 set stop 4.55e-3
 # The calibration's steps as in bench::calibrate: under 5 ns through each
-# strobe cycle and at most about 20 ns elsewhere for its first 100 us (a
-# second limiter with corners every 40 ns: ngspice steps from one corner to
-# the next in about four steps, the longest about half the distance; corners
-# every 20 ns, as first written, took twice the steps); if a strobe fell
-# outside its window, the deck is run again with 5 ns steps through the whole
-# calibration.
+# strobe's decision and at most about 100 ns elsewhere for its first 100 us
+# (a second limiter with corners every 200 ns: ngspice steps from one corner
+# to the next in about four steps, the longest about half the distance); if
+# a strobe fell outside its window, the deck is run again with 5 ns steps
+# through the whole calibration.
 lassign [bench::strobe_windows] first limiter
 set fine [join [list \
     "* a step limiter for the calibration's 100 us: its corners every 5 ns keep" \
@@ -34,7 +33,7 @@ set strobe_meas {}
 for {set k 1} {$k <= $bench::strobes} {incr k} {
     lappend strobe_meas "meas tran strobe$k when v(xdut.xtun.cclk)=[expr {$vdd / 2}] rise=$k"
 }
-set coarse [join [list $limiter "vstep2 step2 0 pulse(0 1 0 40n 40n 0 80n 1250)" "rstep2 step2 0 1meg"] \n]
+set coarse [join [list $limiter "vstep2 step2 0 pulse(0 1 0 200n 200n 0 400n 250)" "rstep2 step2 0 1meg"] \n]
 foreach {kind steps} [list windowed "$coarse\n.options [bench::logic_options]" \
         fine "$fine\n.options [bench::logic_options]"] {
     set tran [join [concat [list $steps ".control" [bench::started_op] "tran 100n [expr {$stop + 10e-6}] 0 2u"] \

@@ -351,9 +351,10 @@ proc bench::value {text name} {
 # long steps a decision on a few mV follows numerical error
 # (cells/strongarm.sp). Steps of at most 5 ns everywhere gave the same code as
 # 1 ns steps in a mismatch run at tt; the deck holds steps under 5 ns only
-# through the strobe cycles and 20 ns elsewhere (bench::strobe_windows), which
-# gave the same codes for less (doc/failures.md). A deck whose strobes did
-# not all fall in their windows is run again with 5 ns steps throughout.
+# through each strobe's decision (bench::strobe_windows) and at most 100 ns
+# elsewhere, where the clock's edges set the steps, which gave the same codes
+# for less (doc/failures.md). A deck whose strobes did not all fall in their
+# windows is run again with 5 ns steps throughout.
 #
 # STIM adds to the fixture's settings (a supply ramp, another release), and
 # then its key from (default the release) is the time the 140 cycles count
@@ -372,8 +373,12 @@ namespace eval bench {
 }
 
 # The step limiter of the windowed decks: corners every 9 ns from 50 ns before
-# each strobe cycle to 50 ns after it, for COUNT strobes (default: the
-# search's seven; a retry's seven follow in the next slots). The logic
+# each strobe's rising edge to 700 ns after it, for COUNT strobes (default:
+# the search's seven; a retry's seven follow in the next slots). The
+# comparator decides 0.2 mV within 544 ns at the slowest corner
+# (cells/strongarm.sp); the rest of the strobe cycle only holds the decision,
+# and a window over the whole cycle and 50 ns past it, as first written, cost
+# an eighth more time for the same code (doc/failures.md). The logic
 # raises the comparator's strobe on the 11th rising clock edge after the
 # release and on every 9th after that (rtl/ruftune_ctrl.sv: two cycles of
 # reset synchroniser, then precharge 2, ramp 6 and strobe 1 for each bit). It
@@ -395,7 +400,7 @@ proc bench::strobe_windows {{count 0}} {
     set half [expr {$period / 2}]
     set first [expr {ceil(($t_release - $half) / $period) * $period + $half + ($strobe_edge - 1) * $period}]
     set corner 9e-9
-    set span [expr {round(($period + 100e-9) / $corner)}]
+    set span [expr {round(750e-9 / $corner)}]
     set pts {0 0}
     for {set s 0} {$s < $count} {incr s} {
         set t0 [expr {($first - 50e-9 + $s * $search_period * $period) * 1e9}]
@@ -464,7 +469,7 @@ proc bench::calibrate {{at {}} {stim {}} {deck_name {}}} {
     foreach kind $kinds {
         if {$kind eq "windowed"} {
             set steps [list $limiter]
-            set tran "tran 100n [format %g $end] 0 20n"
+            set tran "tran 100n [format %g $end] 0 100n"
         } else {
             set steps {}
             set tran "tran 100n [format %g $end] 0 5n"

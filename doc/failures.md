@@ -393,6 +393,20 @@ names the run that showed it (schematic level unless said).
 - Not fixed: R5 at ss_cold has no figure (signoff/pending,
   review_r5_rst_partway). The bench still fails any error line of a log.
 
+## A search on a supply ramp froze 63 against 93 at ss_hot
+- Seen: `make review-r5` on a33e215 (bench rst_partway, schematic): at
+  ss_hot, on a 100 us supply ramp with rst_n released at 30 us, the search
+  froze 63, where the same draw froze 93 at 1.62 V and 94 held at 1.52 V.
+  tt and ff_cold froze the same code all three ways.
+- Cause: the logic started its search as soon as bias_ok rose (1.46..1.56 V),
+  while the supply was still climbing; its first strobe fell at 101.5 us,
+  with the span, pivot and vcbuf cells, which settle some 20 us after the
+  supply, not yet settled, so the first bits were decided on a wrong vc.
+- Fix: when the logic has seen bias_ok low out of reset, it waits 32 cycles
+  after bias_ok rises before it starts (the logic's header, "bias_ok rising
+  late"); with bias_ok high at the release it starts as before. On e528744
+  at ss_hot: 93 steady, 94 at 1.52 V, 93 on the ramp.
+
 ## CI over its 35 minutes
 - Seen: on a clean clone of 489188d, .ci/run's make check took 3,530 s
   (the sign-off's spec check 3,104 s, its faults 343 s; the verdict failed
@@ -432,6 +446,25 @@ names the run that showed it (schematic level unless said).
   its output, with a note and a copy of the log in its folder
   (tests/test_cache.tcl). `signoff sim` noise then thd at tt (schematic):
   thd took noise's calibration (code 55), noise 105.92 uVrms as before.
+- Then: the cache leaves a calibration in each of the cal bench's 44 runs
+  (40 of them mismatch draws that only psrr shares) and in the function
+  bench's whole-circuit deck. A scratch copy of the tt calibration deck of
+  e528744, run alone: 10,848 accepted points, 4,577 of them in the strobe
+  windows (1.1 us each), 3,278 within 15 ns of a clock edge (the kit cells'
+  edges, then ngspice doubling its step back up) and 2,802 at the 20 ns
+  limit. KLU stopped at 1 ns again, also with gmin at 1e-10, with rshunt at
+  1e15 and with a 100 ns step for the pseudo-transient.
+- Fix: a window ends 700 ns after its strobe's rising edge, where the
+  comparator has decided 0.2 mV at every corner (544 ns the slowest, at
+  ss_cold), and the steps elsewhere are limited to 100 ns, where the clock's
+  edges set them anyway; the function deck's second limiter follows (corners
+  every 200 ns). The scratch tt deck: 8,670 points and 229 s against 12,165
+  and 278 s, code 55 both ways, the replica's extremes within 0.02 mV.
+  `signoff sim`, one bench at one corner (schematic, after the change): cal
+  froze 88 at ss_cold and 28 at ff_cold with tau_err_pct 0.3234 and -1.437,
+  and function at tt gave -0.4437 dB, vcm 0.332 and 0.342 mV, 0.926 ms and
+  228.5 uA, all as in CI's run of d6c0851. Function at tt took 663 s and thd
+  at tt 583 s, 240 s of it its calibration.
 
 ## CI's report of the bench times crashed
 - Seen: .ci/run ended with a Python StopIteration after the sign-off run

@@ -71,14 +71,19 @@ First review of the plan
        flags a railed code or a stuck comparator after one retry; the
        datasheet asks for rst_n only after vdda reaches 1.62 V.
      - ``startup`` (bias on a 10 ms ramp, a step start, a forced dead start,
-       bias_ok's threshold). ``make review-r5`` (bench ``rst_partway``):
-       on 9aac49e at tt (schematic), the code
-       calibrated at 1.52 V held was 53 against 54 at 1.80 V, and 54 on a
-       100 us supply ramp with rst_n released at 30 us; the review asks for
-       at most 1 apart. The other three corners and the commits since (the
-       DAC that follows temperature) are not run yet (``signoff/pending``,
-       review_r5_rst_partway). The logic bench's stuck-comparator and
-       railed-code cases come with the logic bench.
+       bias_ok's threshold). ``make review-r5`` (bench ``rst_partway``,
+       schematic): the code calibrated at the corner's supply, held at
+       1.52 V, and on a 100 us supply ramp with rst_n released at 30 us; the
+       review asks for at most 1 apart. With the logic's wait after a late
+       bias_ok (1facd05 on): 55, 55, 55 at tt (1facd05); 93, 94, 93 at
+       ss_hot and 28, 28, 28 at ff_cold (e528744; at ff_cold the ramp's
+       deck ran on past the bench's 30-minute time-out, and its code is
+       read from its log). Before that wait, ss_hot froze 63 on the ramp
+       (a33e215; design failure notes). At ss_cold the deck held at 1.52 V
+       stops on d_cosim's time reversal (a33e215, 1facd05, ba9a7fd), so that
+       corner has no figure (``signoff/pending``, review_r5_rst_partway).
+       The logic bench's stuck-comparator and railed-code cases come with
+       the logic bench.
    * - R6
      - The replica's tap current loaded the DAC string and vanished at
        power-down.
@@ -179,8 +184,11 @@ Second round, on the first cut and the revised vc path
      - Rows drift_edge_hot_cold, drift_ripple_hot_cold, drift_edge_cold_hot
        and drift_ripple_cold_hot (bench ``drift``, ss_hot and ff_cold), met
        in CI's run of 489188d: edge 3,305..3,551 Hz, ripple at most 0.65 dB.
-       ``make drift-mismatch`` over the mismatch run: not run yet
-       (``signoff/pending``, drift_mismatch).
+       ``make drift-mismatch`` on ba9a7fd (10 draws at ss_hot and ff_cold,
+       schematic): every edge inside the limits (3,246..3,575 Hz), the
+       ripple over 0.8 dB in 7 of the 40 cases (1.069 dB the worst), which
+       draw 1 at ff_cold shows with no step at all (``signoff/pending``,
+       drift_mismatch and ripple_mismatch).
    * - S2
      - THD misses at ff_cold (-43.7 dB against -50).
      - high

@@ -85,11 +85,11 @@ names (tt unless said):
 | figure | value | bench |
 |---|---|---|
 | passband edge (highest -0.5 dB crossing) | 3,431 Hz; 3,355..3,443 Hz over the four corners | ac |
-| ripple, DC to the edge | 0.63 dB; 0.63..0.64 dB over the corners | ac |
+| ripple, DC to the edge | 0.63 dB; 0.63..0.64 dB over the corners; not met over mismatch: 0.915 dB in draw 1 at ff_cold (signoff sim ac, draws 1 and 2, on ba9a7fd) | ac |
 | least stopband loss, 4.8 to 100 kHz | 41.5 dB at every corner | ac |
 | gain at 1 kHz, after the whole start-up | -0.44 dB (the ideal response: -0.44 dB) | function |
 | THD, 1 kHz, 400 mVpp differential | -67.0 dB; -53.0 dB at ff_cold, the worst corner | thd |
-| calibrated at one end of -20..85 C and run at the other (ss_hot, ff_cold) | edge 3,305..3,551 Hz, ripple at most 0.65 dB | drift |
+| calibrated at one end of -20..85 C and run at the other (ss_hot, ff_cold) | edge 3,305..3,551 Hz, ripple at most 0.65 dB; over 10 mismatch draws (make drift-mismatch on ba9a7fd) edge 3,246..3,575 Hz, ripple up to 1.07 dB, over 0.8 dB in 7 of 40 cases (the draws' own ripple, not the step) | drift |
 | output noise, 300 to 3,400 Hz (.noise, code frozen) | 106 uVrms; 96..110 uVrms over the corners | noise |
 | supply current after calibration, replica powered down | 229 uA | function |
 | calibration time, rst_n to cal_done | 65.5 clock cycles at every corner | cal |

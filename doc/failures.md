@@ -389,7 +389,8 @@ names the run that showed it (schematic level unless said).
 - Tried: running such a deck again in 5 ns steps throughout, as
   bench::calibrate does for a deck whose strobes missed their windows. On
   1facd05 the 5 ns deck stopped the same way, at the same time (29 lines),
-  so the retry was taken out again.
+  so the retry was taken out again. On ba9a7fd, with the windows' new step
+  limits, the deck stopped there too (5.50239 us).
 - Not fixed: R5 at ss_cold has no figure (signoff/pending,
   review_r5_rst_partway). The bench still fails any error line of a log.
 
@@ -406,6 +407,27 @@ names the run that showed it (schematic level unless said).
   after bias_ok rises before it starts (the logic's header, "bias_ok rising
   late"); with bias_ok high at the release it starts as before. On e528744
   at ss_hot: 93 steady, 94 at 1.52 V, 93 on the ramp.
+
+## The ripple passes 0.8 dB in some draws of the mismatch run
+- Seen: `make drift-mismatch` on ba9a7fd (bench drift over the nominal draw
+  and 10 mismatch draws at ss_hot and ff_cold, schematic): every edge stayed
+  inside 3,196..3,604 Hz (ss_hot 3,502..3,575 Hz calibrated hot and run
+  cold, 3,269..3,337 Hz the other way; ff 3,246..3,353 and 3,423..3,518 Hz),
+  but the ripple passed 0.8 dB in 7 of the 40 cases: 0.828 and 0.822 dB at
+  ss_hot hot to cold (draws 1 and 8), and at ff 0.915, 0.896 and 0.806 dB
+  hot to cold (draws 1, 8, 9), 1.069 and 0.801 dB cold to hot (draws 1, 7).
+  The nominal draws gave 0.62..0.65 dB. `signoff sim` ac at ff_cold over
+  draws 1 and 2 (ba9a7fd) gave 0.915 dB in draw 1 with no temperature step
+  at all, the same figure as drift's case at the same code (27).
+- Cause: the mismatch of the filter's coefficients, not the temperature
+  step: draw 1 misses with the code found at its own temperature. The
+  nominal ripple is 0.63 dB against the design's 0.5 dB, which leaves
+  0.17 dB for the rcell segments' and capacitors' mismatch; T2's pole
+  (Q 7.4) is where a coefficient error shows most. Which section's ratios
+  move it in draw 1 is not found yet.
+- Not fixed: the specification's ripple row is judged in the nominal draw,
+  which meets it; the miss over the mismatch run is listed in
+  signoff/pending (ripple_mismatch, drift_mismatch).
 
 ## CI over its 35 minutes
 - Seen: on a clean clone of 489188d, .ci/run's make check took 3,530 s

@@ -298,7 +298,7 @@ proc bench::run_once {path may_fail minutes} {
 # settles through their resistors (4.2 Mohm into 20 pF, 84 us) and T2 rings
 # with a 0.68 ms time constant. At 10 us the state was not settled, and the
 # small-signal response at ff_cold came out 0.66 dB low with a wrong shape
-# (doc/failures.md). 5 ms in steps of at most 5 us leaves the response within
+# (design failure notes). 5 ms in steps of at most 5 us leaves the response within
 # 0.005 dB of a 15 ms run at ff_cold.
 proc bench::settle_op {} {
     return "optran 0 0 0 5u 5m 0"
@@ -312,7 +312,7 @@ proc bench::settle_op {} {
 # the calibration deck froze the same code in all 33 draws at tt, ss_cold and
 # ss_hot (four of which had found their operating point by gmin stepping
 # before) in about a fifth less time, and thd, psrr and function gave the
-# same figures at tt (doc/failures.md). The cal bench's ramp and frozen decks
+# same figures at tt (design failure notes). The cal bench's ramp and frozen decks
 # keep ngspice's own sequence: the ramp's tau moved by up to 0.06% at ss_hot.
 # Skipping source stepping too froze another code in one draw.
 proc bench::op_path {} {
@@ -353,7 +353,7 @@ proc bench::value {text name} {
 # 1 ns steps in a mismatch run at tt; the deck holds steps under 5 ns only
 # through each strobe's decision (bench::strobe_windows) and at most 100 ns
 # elsewhere, where the clock's edges set the steps, which gave the same codes
-# for less (doc/failures.md). A deck whose strobes did not all fall in their
+# for less (design failure notes). A deck whose strobes did not all fall in their
 # windows is run again with 5 ns steps throughout.
 #
 # STIM adds to the fixture's settings (a supply ramp, another release), and
@@ -378,7 +378,7 @@ namespace eval bench {
 # comparator decides 0.2 mV within 544 ns at the slowest corner
 # (cells/strongarm.sp); the rest of the strobe cycle only holds the decision,
 # and a window over the whole cycle and 50 ns past it, as first written, cost
-# an eighth more time for the same code (doc/failures.md). The logic
+# an eighth more time for the same code (design failure notes). The logic
 # raises the comparator's strobe on the 11th rising clock edge after the
 # release and on every 9th after that (rtl/ruftune_ctrl.sv: two cycles of
 # reset synchroniser, then precharge 2, ramp 6 and strobe 1 for each bit). It
@@ -387,7 +387,7 @@ namespace eval bench {
 # step and then doubles it: about four steps from one corner to the next,
 # whatever their distance. Corners every 9 ns gave steps of 0.4 to 4.8 ns
 # (10 ns gave up to 5.2 ns) in a scratch deck of one RC; corners every 5 ns,
-# as first written, took twice the steps for the same limit (doc/failures.md).
+# as first written, took twice the steps for the same limit (design failure notes).
 proc bench::strobe_windows {{count 0}} {
     variable period
     variable t_release
@@ -641,8 +641,11 @@ proc bench::reused {key path} {
             set fh [open [file join [file dirname $path] $name.reused] w]
             puts $fh "[file tail $path] is the deck that ran in $from (key $key); its result is taken from there"
             close $fh
+            # the copy takes the time it is made: CI times a run by its folder
             if {[file exists [file join $from $name.log]]} {
-                file copy -force [file join $from $name.log] [file join [file dirname $path] $name.reused.log]
+                set copy [file join [file dirname $path] $name.reused.log]
+                file copy -force [file join $from $name.log] $copy
+                file mtime $copy [clock seconds]
             }
             puts "note: [file tail $path] ran in $from with the same text and inputs; its calibration is taken from there"
             return [dict get $filed result]

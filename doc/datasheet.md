@@ -62,7 +62,7 @@ and about 1 us later its rail (its virtual grounds held at its own common
 mode, vcmr, so the filter's vcm does not move); cal_done rises, and the logic
 gates its own clock with the kit's ICG. The search takes 66 cycles from
 rst_n's release to cal_done (65.5 measured at every corner, bench `cal`,
-schematic, CI's run of d6c0851).
+schematic, CI's run of c52e338).
 
 The sequence of one bit, in clock cycles after the bit starts: 0..1
 precharge, 2..7 ramp, 8 strobe (the comparator decides 100..250 ns into it at
@@ -79,7 +79,7 @@ drawn by scripts/plot_datasheet.py, `make plots`):
 
 ![response at the four corners](response.png)
 
-Main figures, schematic, from CI's run of d6c0851 that the README's table
+Main figures, schematic, from CI's run of c52e338 that the README's table
 names (tt unless said):
 
 | figure | value | bench |

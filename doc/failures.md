@@ -487,6 +487,25 @@ names the run that showed it (schematic level unless said).
   and function at tt gave -0.4437 dB, vcm 0.332 and 0.342 mV, 0.926 ms and
   228.5 uA, all as in CI's run of d6c0851. Function at tt took 663 s and thd
   at tt 583 s, 240 s of it its calibration.
+- Then: CI's run of c52e338 (.ci/run on a clean clone, 8 cores) took
+  4,800 s for make check (spec check 4,095 s, faults 582 s), still over the
+  35 minutes. Its figures are those of CI's run of d6c0851 but for two
+  mismatch draws a code apart (tau_mismatch's worst at ss_hot -1.471%
+  against -1.399%, vc_window's least at tt 1.185 V against 1.183 V) and
+  vcm_search at ss_cold (0.237 mV against 0.235). Under the whole run's
+  load a calibration of a mismatch draw took 275..472 s with its ramp (cal
+  at ss_hot and ss_cold), where 489188d's run averaged 253 s a cal run with
+  the longer deck, and the tt deck alone took 278 s against 250 s the day
+  before: the machine ran the same work more slowly that day. The runs
+  that took a shared calibration were timed from the copied log's own time,
+  which inflated the bench sums that CI printed (noise 13,520 s for 4 runs);
+  the copy now takes the time it is made.
+- Not fixed: the rest is the mismatch draws' calibrations (40 decks that no
+  other bench shares), the function bench's whole-circuit decks (about
+  900 s each under load), and the 5 ms pseudo-transient that every
+  small-signal deck (ac, noise, psrr, drift) runs for its operating point
+  (about 150 s each under load, 9,800 iterations whatever its step). Those
+  decks could share one operating point a draw; that is not built.
 
 ## CI's report of the bench times crashed
 - Seen: .ci/run ended with a Python StopIteration after the sign-off run

@@ -495,8 +495,8 @@ names the run that showed it (schematic level unless said).
   vcm_search at ss_cold (0.237 mV against 0.235). Under the whole run's
   load a calibration of a mismatch draw took 275..472 s with its ramp (cal
   at ss_hot and ss_cold), where 489188d's run averaged 253 s a cal run with
-  the longer deck, and the tt deck alone took 278 s against 250 s the day
-  before: the machine ran the same work more slowly that day. The runs
+  the longer deck, and the tt deck alone took 278 s against the 250 s of
+  the profile above: the machine ran the same work more slowly. The runs
   that took a shared calibration were timed from the copied log's own time,
   which inflated the bench sums that CI printed (noise 13,520 s for 4 runs);
   the copy now takes the time it is made.

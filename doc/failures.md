@@ -423,8 +423,13 @@ names the run that showed it (schematic level unless said).
   step: draw 1 misses with the code found at its own temperature. The
   nominal ripple is 0.63 dB against the design's 0.5 dB, which leaves
   0.17 dB for the rcell segments' and capacitors' mismatch; T2's pole
-  (Q 7.4) is where a coefficient error shows most. Which section's ratios
-  move it in draw 1 is not found yet.
+  (Q 7.4) is where a coefficient error shows most. In draw 1's response
+  (the ac run above) the gain at 100 Hz is +0.11 dB against -0.02 dB
+  nominal, and the last peak, at 3,236 Hz, +0.42 dB against +0.12 dB; the
+  ripple runs from that peak down to the -0.5 dB crossing, so a passband
+  gain error counts in full, and the peak's rise points at the Q of the
+  highest-Q pole pair (T2's). Which ratios set the two in draw 1 is not
+  found yet.
 - Not fixed: the specification's ripple row is judged in the nominal draw,
   which meets it; the miss over the mismatch run is listed in
   signoff/pending (ripple_mismatch, drift_mismatch).

@@ -509,8 +509,11 @@ names the run that showed it (schematic level unless said).
   other bench shares), the function bench's whole-circuit decks (about
   900 s each under load), and the 5 ms pseudo-transient that every
   small-signal deck (ac, noise, psrr, drift) runs for its operating point
-  (about 150 s each under load, 9,800 iterations whatever its step). Those
-  decks could share one operating point a draw; that is not built.
+  (about 150 s each under load, 85 s alone, 9,800 iterations whatever its
+  step). Those decks could share one operating point a draw, but not by
+  running their analyses in one deck: a second ac analysis there ran the
+  pseudo-transient again (19,602 iterations against 9,801, a scratch copy
+  of drift's ac deck at ss_hot). Not built.
 
 ## CI's report of the bench times crashed
 - Seen: .ci/run ended with a Python StopIteration after the sign-off run

@@ -378,7 +378,7 @@ namespace eval bench {
 # comparator decides 0.2 mV within 544 ns at the slowest corner
 # (cells/strongarm.sp); the rest of the strobe cycle only holds the decision,
 # and a window over the whole cycle and 50 ns past it, as first written, cost
-# an eighth more time for the same code (design failure notes). The logic
+# about a seventh more time for the same code (design failure notes). The logic
 # raises the comparator's strobe on the 11th rising clock edge after the
 # release and on every 9th after that (rtl/ruftune_ctrl.sv: two cycles of
 # reset synchroniser, then precharge 2, ramp 6 and strobe 1 for each bit). It

@@ -11,7 +11,8 @@
 * Sign: outp - outn = +A (inp - inn).
 * Bodies: NMOS on vssa; PMOS mirrors on vdda (their sources); the input pair
 * on its own source (own n-well); the CMFB sense devices on vdda (the body
-* effect gives them 0.26..0.39 V of drain headroom).
+* effect gives them 0.32..0.44 V of drain headroom at the four corners, 0.20 V
+* at ff, 85 C, 1.62 V).
 * Supply current about 35.4 uA at tt including the CMFB, the start-up
 * detectors and the 1 uA of the bias diode.
 * ota_core holds every device; its CMFB senses senp/senn, which ota ties to
@@ -67,7 +68,7 @@ xm3   x1 nb vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=20 nf=2 ad=2.32 as=2.32 pd=1
 xm4   x2 nb vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=20 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ---- stage 2: NMOS common source, 12 uA a side (10..11 uA in xm5/xm6,
-* 1..2 uA in xm9/xm10)
+* 1.5..2.4 uA in xm9/xm10)
 * lvt W=30 L=1: gm/Id about 21, gm5 190..250 uS, puts the output pole
 * above the crossover with 4..8 pF of load; its Vgs (0.47..0.54 V) keeps
 * x1/x2 low enough for the input pair to stay saturated
@@ -89,7 +90,7 @@ xrz2  outn cz2 vssa sky130_fd_pr__res_high_po w=0.35 l=45
 xmta  sa ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmtb  sb ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * sense devices: W=100 L=20 (2000 um2): threshold sigma 0.24 mV; weak
-* inversion at 0.5 uA, gm/Id 16..20; drain headroom 0.26..0.39 V. Their gate
+* inversion at 0.5 uA, gm/Id 16..20; drain headroom 0.20..0.44 V. Their gate
 * area is also what kicks vcm at a power-up from 0 V (about 13 pC): the
 * price of the 1 mV common-mode budget with lvt PMOS.
 xma1  r senp sa vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58
@@ -98,17 +99,25 @@ xmb1  r senn sb vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=20 ad=29 as=29 pd=200.5
 xmb2  s vcm  sb vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58
 * mirror load: the output-sensing side (r) is the diode, the vcm side (s) is a
 * high-impedance node, so the error amplifier has gain. Each half is two
-* W=10 L=20 in series (L=40, 400 um2): its mismatch enters at about
-* 0.19 mV; Vgs 0.65..0.70 V leaves the sense drains 0.26 V or more.
+* W=14 L=14 in series (W/L 0.5, 392 um2). The mirror's Vgs (0.64..0.67 V)
+* sets how much drain headroom the sense devices have: at W/L 0.25 (two W=10
+* L=20) it was 0.70..0.72 V, the headroom at ff, 85 C, 1.62 V only 0.13 V,
+* and over part of each cycle of a 400 mVpp output the device on the low
+* output left saturation; the CMFB then fed a second harmonic to the tail and
+* THD was -45 dB there. W/L 0.5 takes about 0.07 V off r at the same area, so
+* the node's capacitance (the CM loop's margin) is unchanged, and the output
+* common-mode error over mismatch too (sigma 0.35 mV with either: a scratch
+* run of the filter alone at tt, 40 mismatch draws, schematic).
 * The output common-mode error follows s - r at about 4 uV/mV (the sense
-* and mirror drains then differ): s - r is -22..+37 mV over the corners.
-xmr   r r rm vssa sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmr2  rm r vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xms   s r sm vssa sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xms2  sm r vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* and mirror drains then differ): s - r is -20..+28 mV over the corners and
+* at ff, 85 C at both supply ends.
+xmr   r r rm vssa sky130_fd_pr__nfet_01v8 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xmr2  rm r vssa vssa sky130_fd_pr__nfet_01v8 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xms   s r sm vssa sky130_fd_pr__nfet_01v8 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xms2  sm r vssa vssa sky130_fd_pr__nfet_01v8 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58
 * PI compensation of node s: Rc (about 200 kohm) sets the proportional gain,
 * Cc_cm (12.8 pF) the integral part. Cc_cm returns to r, not to vssa: s and r
-* share their operating point (within the -22..+37 mV above), so the capacitor
+* share their operating point (within the -20..+28 mV above), so the capacitor
 * holds almost no voltage in steady state and starts there at any power-up,
 * instead of charging to 0.7 V through Rc (about 3 us) after it; and its
 * current into r is mirrored into s, which halves the PI's effective
@@ -118,16 +127,17 @@ xms2  sm r vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps
 * ff_cold once the filter's capacitors grew by 1.1
 xrc   s sc vssa sky130_fd_pr__res_high_po w=0.35 l=200
 xccm  sc r sky130_fd_pr__cap_mim_m3_1 w=80 l=80
-* tail control: the pair xq1 (s) / xq2 (r), lvt W=5 L=1 in weak inversion
-* (Vgs about 0.45 V leaves the sinks 0.2 V), each on its own 1 uA sink, with
+* tail control: the pair xq1 (s) / xq2 (r), lvt W=20 L=1 in weak inversion
+* (Vgs 0.39..0.46 V leaves the sinks 0.20..0.25 V; W=20 rather than 5 makes
+* up for the mirror's lower r at the same gm), each on its own 1 uA sink, with
 * 230 kohm between the sources. It steers 0..2 uA into the PMOS diode xmdp
 * and so into the tail through xmt1b: +-1 uA of authority either way (0.5 uA a
 * side into the Miller capacitors). The resistor sets the small-signal gain,
 * about 4 uS (against 1.4 uS of the earlier path), and the balance: a tail
 * error of 100 nA moves s - r by 23 mV (315 kohm gave 5 degrees more CM
 * margin at ss_hot but 30 % more s - r, hence common-mode error).
-xq1   pd s q1 vssa sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xq2   vdda r q2 vssa sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xq1   pd s q1 vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xq2   vdda r q2 vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xrq   q1 q2 vssa sky130_fd_pr__res_high_po w=0.35 l=230
 xqt1  q1 nb vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xqt2  q2 nb vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -137,15 +147,16 @@ xqt2  q2 nb vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 p
 * (about 1 pF) sits near 4 MHz, far above the CM crossover
 xmdp  pd pd vdda vdda sky130_fd_pr__pfet_01v8_lvt w=14 l=4 nf=2 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xmt1b tl pd vdda vdda sky130_fd_pr__pfet_01v8_lvt w=14 l=4 nf=2 ad=4.06 as=4.06 pd=28.58 ps=28.58
-* fast path and latch breaker: s drives NMOS sinks on the outputs, 1..2 uA
-* each at balance, degenerated by 20 kohm so that their transconductance can
-* not exceed 50 uS when s swings high. Undegenerated, their gain grew with s
-* until the CM loop oscillated near 5 MHz whenever the first stage ran short
-* of tail current (inputs near the top of their range). Up to about 12 uA
+* fast path and latch breaker: s drives NMOS sinks on the outputs, 1.5..2.4
+* uA each at balance (W=3.6 keeps that current with s at the mirror's level,
+* and with it the CM loop's margin), degenerated by 20 kohm so that their
+* transconductance can not exceed 50 uS when s swings high. Undegenerated,
+* their gain grew with s until the CM loop oscillated near 5 MHz whenever the
+* first stage ran short of tail current (inputs near the top of their range). Up to about 15 uA
 * each when s is at its top.
-xm9   outp s d9 vssa sky130_fd_pr__nfet_01v8 w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xm9   outp s d9 vssa sky130_fd_pr__nfet_01v8 w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
 xrd9  d9 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xm10  outn s d10 vssa sky130_fd_pr__nfet_01v8 w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xm10  outn s d10 vssa sky130_fd_pr__nfet_01v8 w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
 xrd10 d10 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=20
 
 * ---- start-up of the slow bias nodes. nb (about 3 pF of gates) and r (about
@@ -157,7 +168,7 @@ xrd10 d10 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=20
 * and the follower is off with Vgs about -0.7 V. With ibias at vdda (power
 * down) the 0.1 uA sources are off and nothing conducts.
 xpr   gr ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdr   gr r vssa vssa sky130_fd_pr__nfet_01v8 w=2.5 l=10 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xdr   gr r vssa vssa sky130_fd_pr__nfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xir   vdda gr r vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpn   gn ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xdn   gn nb vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -282,3 +282,23 @@ Second round, on the first cut and the revised vc path
      - medium
      - The make target covers the whole mismatch run.
      - ``make psrr-clocked`` (see S5).
+
+Found after the reviews
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 30 36
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - A1
+     - THD -45.3 dB at ff, 85 C, 1.62 V: the CMFB's sense devices left
+       saturation.
+     - high
+     - The CMFB mirror at W/L 0.5 takes r 0.07 V lower; xq1/xq2 and
+       xm9/xm10 wider keep the CM margins.
+     - Row thd_hot_lowv (-59.1 dB); ``make crossings``.

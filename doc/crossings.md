@@ -11,24 +11,25 @@ block changed after that commit is run again on the later one.
 
 ## OTA loops and bias start-up
 
-`ota_loop` and `startup`, on 9aac49e (the OTA and the bias block have not
-changed since). Margins are the least over the five OTA positions and the
-codes 8, 64 and 119; the bias current is the least of its seven outputs.
+`ota_loop` and `startup`, on 7266572 with `make crossings
+CROSSING_BENCHES="startup ota_loop cal ac thd"` (2026-12-26, schematic).
+Margins are the least over the five OTA positions and the codes 8, 64 and
+119; the bias current is the least of its seven outputs.
 
 | crossing | pm_dm (deg) | pm_cm (deg) | bias current (uA) | bias_ok rises / falls (V) | startup |
 |---|---|---|---|---|---|
-| ff, 85 C, 1.62 V | 61.4 | **47.6** | 1.415 | 1.491 / 1.465 | met |
-| ss, -20 C, RC low | 66.7 | 57.8 | 1.093 | **1.562** / 1.535 | met |
-| ff, 85 C, RC high | 55.6 | 57.9 | 0.937 | 1.398 / 1.374 | met |
-| tt, 1.62 V | 66.1 | 58.4 | 1.011 | 1.482 / 1.455 | met |
-| tt, 1.98 V | 63.9 | 58.3 | 1.032 | 1.483 / 1.457 | met |
+| ff, 85 C, 1.62 V | 61.3 | **48.0** | 1.415 | 1.491 / 1.465 | met |
+| ss, -20 C, RC low | 65.9 | 59.2 | 1.093 | **1.562** / 1.535 | met |
+| ff, 85 C, RC high | 55.4 | 57.9 | 0.937 | 1.398 / 1.374 | met |
+| tt, 1.62 V | 66.5 | 59.1 | 1.011 | 1.481 / 1.455 | met |
+| tt, 1.98 V | 64.2 | 58.4 | 1.032 | 1.482 / 1.457 | met |
 
 Every margin meets the specification's 45 degrees. The common-mode margin at
-ff, 85 C, 1.62 V (47.6 degrees, T1's first OTA) is under the project's own
-50 degrees, which row ota_pm_cm_margin holds at the four corners. A scratch
-copy with Rc at 150 kohm gave 46.0 degrees there, so the fix is not a simple
-retune of the CMFB's PI, and the case is listed in `signoff/pending`
-(crossing_ota_cm). bias_ok rises at 1.562 V at ss, -20 C with R and C low,
+ff, 85 C, 1.62 V (48.0 degrees, T1's first OTA) is under the project's own
+50 degrees, which row ota_pm_cm_margin holds at the four corners. On the OTA
+before 7266572 (47.6 degrees there), a scratch copy with Rc at 150 kohm gave
+46.0 degrees, so the fix is not a simple retune of the CMFB's PI, and the
+case is listed in `signoff/pending` (crossing_ota_cm). bias_ok rises at 1.562 V at ss, -20 C with R and C low,
 above the 1.46..1.50 V of the four corners and still under 1.62 V.
 
 ## vcbuf
@@ -54,23 +55,22 @@ no crossing ran the drift bench.
 
 ## DAC, calibration and response
 
-`dac`, `cal` and `ac` (nominal draw; `dac` also prints its mismatch run of
-10 draws, for its pivot) on a33e215 with its Makefile's crossings target
-run as `make crossings CROSSING_BENCHES="cal ac"` and dac separately
-(2026-12-25, schematic). The tuner and the filter are those of the present
-circuit. The span ratio is the DAC's span above the pivot at -20 and 85 C over
+`dac` (nominal draw; it also prints its mismatch run of 10 draws, for its
+pivot) on a33e215 (2026-12-25, schematic; the DAC, span and pivot cells
+have not changed since); `cal` and `ac` on 7266572 in the run above
+(2026-12-26, schematic). The span ratio is the DAC's span above the pivot at -20 and 85 C over
 its value at 27 C against (T / 300.15 K)^1.2, at the crossing's supply.
 
 | crossing | span_err_cold (%) | span_err_hot (%) | code | tau_err (%) | vc (V) | edge (Hz) | ripple (dB) |
 |---|---|---|---|---|---|---|---|
-| ff, 85 C, 1.62 V | -0.28 | **-0.67** | 27 | -1.46 | 1.134 | 3,432 | 0.61 |
-| ss, -20 C, RC low | +0.01 | -0.25 | 66 | -0.59 | 1.172 | 3,375 | 0.65 |
-| ff, 85 C, RC high | -0.25 | **-0.54** | 49 | -0.52 | 1.223 | 3,436 | 0.63 |
-| tt, 1.62 V | -0.33 | -0.47 | 55 | -0.85 | 1.187 | 3,420 | 0.64 |
-| tt, 1.98 V | -0.35 | -0.30 | 55 | -1.31 | 1.188 | 3,436 | 0.64 |
+| ff, 85 C, 1.62 V | -0.28 | **-0.67** | 27 | -1.49 | 1.134 | 3,431 | 0.62 |
+| ss, -20 C, RC low | +0.01 | -0.25 | 66 | -0.60 | 1.172 | 3,375 | 0.65 |
+| ff, 85 C, RC high | -0.25 | **-0.54** | 49 | -0.51 | 1.223 | 3,434 | 0.62 |
+| tt, 1.62 V | -0.33 | -0.47 | 55 | -0.86 | 1.187 | 3,420 | 0.64 |
+| tt, 1.98 V | -0.35 | -0.30 | 55 | -1.32 | 1.188 | 3,437 | 0.64 |
 
 The calibration and the response meet their rows at every crossing: tau
-within -1.5..-0.5% (limit +-4%), the edge 3,375..3,436 Hz (limit
+within -1.5..-0.5% (limit +-4%), the edge 3,375..3,437 Hz (limit
 3,196..3,604 Hz), ripple at most 0.65 dB (limit 0.8), every search done in
 65.5 cycles, the code 27..66 (8 to spare at each end is the plan). The DAC's
 span at 85 C falls short at 1.62 V: -0.47% at tt, -0.54% and -0.67% at ff
@@ -90,3 +90,19 @@ crossings target now runs the nominal draw alone (`--samples 0 -j 1`). The
 dac runs above at four crossings are from that start, the one at tt,
 1.98 V from a run of its own; their mismatch spreads are printed in their
 logs, not judged.
+
+## THD
+
+`thd` on 7266572 in the run above (2026-12-26, schematic): 1 kHz, 400 mVpp
+differential, at the code that the crossing's own calibration froze.
+
+| crossing | code | THD (dB) |
+|---|---|---|
+| ff, 85 C, 1.62 V | 27 | -59.1 |
+| ss, -20 C, RC low | 66 | -60.4 |
+| ff, 85 C, RC high | 49 | -67.3 |
+| tt, 1.62 V | 55 | -67.9 |
+| tt, 1.98 V | 55 | -66.8 |
+
+Every crossing meets the specification's -50 dB. Fast process at 85 C and
+1.62 V is the case of row thd_hot_lowv, which CI runs.

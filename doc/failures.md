@@ -581,3 +581,41 @@ names the run that showed it (schematic level unless said).
 - Result: .ci/run on a clean clone of b0c72a8, with ota_loop as before,
   took 1,647 s (spec check 1,336 s, faults 223 s), its figures (schematic) as
   in the README's table.
+
+## THD at ff, 85 C, 1.62 V: the CMFB's sense devices left saturation
+- Seen: THD at 1 kHz and 400 mVpp differential was -45.3 dB against at most
+  -50 dB at fast process, 85 C, 1.62 V with R and C low (`signoff sim` thd
+  at ff_cold with temp 85 and vdd 1.62 on 52a32e0, code 27, schematic).
+  Row thd runs at the four corners only, where ff is cold at 1.98 V
+  (-53.0 dB), and the crossings run had no thd. Row thd_hot_lowv now holds
+  that case.
+- Cause: the OTAs' CMFB sense devices (lvt W=100 L=20, n-wells on vdda) had
+  0.13 V between their common source sa (0.848 V) and the mirror diode r
+  (0.719 V) there: the bias block gives 1.44 uA at ff, 85 C, which lifts r,
+  and the low supply shrinks the sense devices' body effect, which lowers
+  sa. On the output swing the device on the low output left saturation
+  over part of each cycle, and the CMFB fed a second harmonic into the
+  first stage's tail, which mixed into a third. T2's output carried most
+  of it (-45.4 dB at T2's output, -51.3 dB at T1's, in a scratch run of the
+  filter alone at code 27's vc).
+- Fix: the mirror halves went from two W=10 L=20 in series (W/L 0.25) to
+  two W=14 L=14 (W/L 0.5, 392 um2): r falls about 0.07 V, to 0.645 V there,
+  and the sense drains keep 0.20 V (0.32..0.44 V at the four corners). The
+  tail-control pair xq1/xq2 went from W=5 to W=20 so that its sinks keep
+  their drain voltage, the fast-path sinks xm9/xm10 from W=1.2 to W=3.6 so
+  that their current at balance and the CM loop's margin stay, and the r
+  detector's copy with the mirror. On 7266572 the same run gave -59.1 dB
+  (code 27). Scratch runs of the filter alone (fixed vc, each corner's bias
+  current; T1's first OTA's loops at code 8 by the ota_loop bench's deck):
+  CM margins 58.9, 60.7, 69.9 and 55.5 degrees at tt, ss_hot, ss_cold and
+  ff_cold (58.5, 59.8, 68.7, 55.5 before), 48.0 at ff, 85 C, 1.62 V (47.6);
+  the output common-mode error's sigma over 40 mismatch draws at tt
+  0.350 mV (0.345 mV before).
+- Not taken (scratch, schematic): each sense device as three lvt W=33 L=20
+  in series (the same area, W/L 0.55) put sa 0.18 V higher and gave
+  -56.0 dB, but the 60 um channel lagged at the CM crossover: ota_loop
+  (`signoff sim`) gave CM margins of 40.9 degrees at tt, 43.2 at ss_hot and
+  26.8 at ff, 85 C, 1.62 V. Standard-threshold PMOS sense devices (a
+  better matching constant, about 0.5 V more Vsg, tail sources biased
+  from pt for headroom) gave -63..-65 dB and 24..36 degrees. The mirror at
+  W/L 1 gave -64 dB and 37.6..43.4 degrees at ff, 85 C, 1.62 V.

@@ -10,7 +10,8 @@ mismatch sample, and whether it was simulated on the schematic) and the
 limits of signoff/ruftune.limits.toml and signoff/ruftune.toml, and replaces
 the text between the two 'results' markers of README.md. Each figure is the
 row's value at a corner; for a row with mismatch samples, the worst sample.
-A row with no value in the run is written as 'no value', never left out.
+A row with no value in the run is written as 'no value', never left out;
+a row with 'at' names its conditions beside its figure.
 The calibration's code at each corner comes from the cal bench's own print
 (spec/cal/CORNER/command.log).
 """
@@ -114,6 +115,9 @@ def main():
                     cells.append(f"{v:.4g} ({statistic[name]})")
                 else:
                     cells.append(f"{v:.4g}" + (f" ({len(got)} samples)" if row.get("samples") else ""))
+                if "at" in row:
+                    # a row with 'at' runs at those conditions, not the corner's own
+                    cells[-1] += " (" + ", ".join(f"{k} {val}" for k, val in row["at"].items()) + ")"
                 states.append(met(row, v))
         if missing:
             state = "no value (see signoff/pending)"

@@ -62,7 +62,7 @@ and about 1 us later its rail (its virtual grounds held at its own common
 mode, vcmr, so the filter's vcm does not move); cal_done rises, and the logic
 gates its own clock with the kit's ICG. The search takes 66 cycles from
 rst_n's release to cal_done (65.5 measured at every corner, bench `cal`,
-schematic, CI's run of c52e338).
+schematic, CI's run of 50290a8).
 
 The sequence of one bit, in clock cycles after the bit starts: 0..1
 precharge, 2..7 ramp, 8 strobe (the comparator decides 100..250 ns into it at
@@ -79,21 +79,21 @@ drawn by scripts/plot_datasheet.py, `make plots`):
 
 ![response at the four corners](response.png)
 
-Main figures, schematic, from CI's run of c52e338 that the README's table
+Main figures, schematic, from CI's run of 50290a8 that the README's table
 names (tt unless said):
 
 | figure | value | bench |
 |---|---|---|
-| passband edge (highest -0.5 dB crossing) | 3,431 Hz; 3,355..3,443 Hz over the four corners | ac |
-| ripple, DC to the edge | 0.63 dB; 0.63..0.64 dB over the corners; not met over mismatch: 0.915 dB in draw 1 at ff_cold (signoff sim ac, draws 1 and 2, on ba9a7fd) | ac |
+| passband edge (highest -0.5 dB crossing) | 3,431 Hz; 3,356..3,444 Hz over the four corners | ac |
+| ripple, DC to the edge | 0.65 dB; 0.63..0.65 dB over the corners; not met over mismatch: 0.915 dB in draw 1 at ff_cold (signoff sim ac, draws 1 and 2, on ba9a7fd) | ac |
 | least stopband loss, 4.8 to 100 kHz | 41.5 dB at every corner | ac |
 | gain at 1 kHz, after the whole start-up | -0.44 dB (the ideal response: -0.44 dB) | function |
-| THD, 1 kHz, 400 mVpp differential | -67.0 dB; -53.0 dB at ff_cold, the worst corner | thd |
-| calibrated at one end of -20..85 C and run at the other (ss_hot, ff_cold) | edge 3,305..3,551 Hz, ripple at most 0.65 dB; over 10 mismatch draws (make drift-mismatch on ba9a7fd) edge 3,246..3,575 Hz, ripple up to 1.07 dB, over 0.8 dB in 7 of 40 cases (the draws' own ripple, not the step) | drift |
+| THD, 1 kHz, 400 mVpp differential | -67.2 dB; -53.0 dB at ff_cold, the worst corner; -59.1 dB at ff, 85 C, 1.62 V with R and C low (row thd_hot_lowv) | thd |
+| calibrated at one end of -20..85 C and run at the other (ss_hot, ff_cold) | edge 3,305..3,552 Hz, ripple at most 0.65 dB; over 10 mismatch draws (make drift-mismatch on ba9a7fd) edge 3,246..3,575 Hz, ripple up to 1.07 dB, over 0.8 dB in 7 of 40 cases (the draws' own ripple, not the step) | drift |
 | output noise, 300 to 3,400 Hz (.noise, code frozen) | 106 uVrms; 96..110 uVrms over the corners | noise |
 | supply current after calibration, replica powered down | 229 uA | function |
 | calibration time, rst_n to cal_done | 65.5 clock cycles at every corner | cal |
-| replica time constant against 6 us | -1.1%; -2.0..+1.4% over the corners and 40 mismatch samples | cal |
+| replica time constant against 6 us | -1.1%; -2.1..+1.3% over the corners and 40 mismatch samples | cal |
 | frozen code | 55; 28 (ff_cold) .. 93 (ss_hot); 27..94 over the mismatch samples | cal |
 | vc at the frozen code | 1.19 V; 1.07..1.40 V over the corners and samples | cal |
 | supply rejection at 1 kHz (AC, clock still) | over 88 dB in every sample at tt; 85.5 dB and 87.6 dB the least of 10 samples at ss_cold and ff_cold (make psrr-mismatch on a33e215) | psrr |

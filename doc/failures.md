@@ -610,7 +610,10 @@ names the run that showed it (schematic level unless said).
   CM margins 58.9, 60.7, 69.9 and 55.5 degrees at tt, ss_hot, ss_cold and
   ff_cold (58.5, 59.8, 68.7, 55.5 before), 48.0 at ff, 85 C, 1.62 V (47.6);
   the output common-mode error's sigma over 40 mismatch draws at tt
-  0.350 mV (0.345 mV before).
+  0.350 mV (0.345 mV before). CI's run of 50290a8 (schematic): row
+  thd_hot_lowv -59.15 dB, thd -53.0..-86.5 dB at the four corners,
+  ota_pm_cm 55.4..69.8 degrees (55.5..68.6 before), every row of the four
+  corners met as before.
 - Not taken (scratch, schematic): each sense device as three lvt W=33 L=20
   in series (the same area, W/L 0.55) put sa 0.18 V higher and gave
   -56.0 dB, but the 60 um channel lagged at the CM crossover: ota_loop

@@ -29,8 +29,9 @@ ff, 85 C, 1.62 V (48.0 degrees, T1's first OTA) is under the project's own
 50 degrees, which row ota_pm_cm_margin holds at the four corners. On the OTA
 before 7266572 (47.6 degrees there), a scratch copy with Rc at 150 kohm gave
 46.0 degrees, so the fix is not a simple retune of the CMFB's PI, and the
-case is listed in `signoff/pending` (crossing_ota_cm). bias_ok rises at 1.562 V at ss, -20 C with R and C low,
-above the 1.46..1.50 V of the four corners and still under 1.62 V.
+case is listed in `signoff/pending` (crossing_ota_cm). bias_ok rises at
+1.562 V at ss, -20 C with R and C low, above the 1.46..1.50 V of the four
+corners and still under 1.62 V.
 
 ## vcbuf
 
@@ -58,8 +59,9 @@ no crossing ran the drift bench.
 `dac` (nominal draw; it also prints its mismatch run of 10 draws, for its
 pivot) on a33e215 (2026-12-25, schematic; the DAC, span and pivot cells
 have not changed since); `cal` and `ac` on 7266572 in the run above
-(2026-12-26, schematic). The span ratio is the DAC's span above the pivot at -20 and 85 C over
-its value at 27 C against (T / 300.15 K)^1.2, at the crossing's supply.
+(2026-12-26, schematic). The span ratio is the DAC's span above the pivot
+at -20 and 85 C over its value at 27 C against (T / 300.15 K)^1.2, at the
+crossing's supply.
 
 | crossing | span_err_cold (%) | span_err_hot (%) | code | tau_err (%) | vc (V) | edge (Hz) | ripple (dB) |
 |---|---|---|---|---|---|---|---|

@@ -616,9 +616,9 @@ names the run that showed it (schematic level unless said).
   corners met as before.
 - Not taken (scratch, schematic): each sense device as three lvt W=33 L=20
   in series (the same area, W/L 0.55) put sa 0.18 V higher and gave
-  -56.0 dB, but the 60 um channel lagged at the CM crossover: ota_loop
-  (`signoff sim`) gave CM margins of 40.9 degrees at tt, 43.2 at ss_hot and
-  26.8 at ff, 85 C, 1.62 V. Standard-threshold PMOS sense devices (a
+  -56.0 dB, but ota_loop (`signoff sim`) gave CM margins of 40.9 degrees at
+  tt, 43.2 at ss_hot and 26.8 at ff, 85 C, 1.62 V. The likely cause, the
+  60 um channel's lag at the CM crossover, was not isolated. Standard-threshold PMOS sense devices (a
   better matching constant, about 0.5 V more Vsg, tail sources biased
   from pt for headroom) gave -63..-65 dB and 24..36 degrees. The mirror at
   W/L 1 gave -64 dB and 37.6..43.4 degrees at ff, 85 C, 1.62 V.

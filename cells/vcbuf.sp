@@ -20,16 +20,15 @@ xmb3 vbs ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=
 xmsb1 vbs vbs sb1 vssa sky130_fd_pr__nfet_01v8 w=5.25 l=20 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
 xmsb2 sb1 vbs sb2 vssa sky130_fd_pr__nfet_01v8 w=5.25 l=20 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
 xmsb3 sb2 vbs vssa vssa sky130_fd_pr__nfet_01v8 w=5.25 l=20 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
-* vtp: the top sources' unit, lvt 15/60 (three in series), fed by a vbs unit
+* vtp: the top sources' unit, lvt 45/24 (two in series), fed by a vbs unit
 xmnt1 vtp vbs nt1 vssa sky130_fd_pr__nfet_01v8 w=5.25 l=20 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
 xmnt2 nt1 vbs nt2 vssa sky130_fd_pr__nfet_01v8 w=5.25 l=20 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
 xmnt3 nt2 vbs vssa vssa sky130_fd_pr__nfet_01v8 w=5.25 l=20 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
-xmtd1 td1 vtp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xmtd2 td2 vtp td1 vdda sky130_fd_pr__pfet_01v8_lvt w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xmtd3 vtp vtp td2 vdda sky130_fd_pr__pfet_01v8_lvt w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xmtd1 td1 vtp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=45 l=12 ad=13.05 as=13.05 pd=90.58 ps=90.58
+xmtd2 vtp vtp td1 vdda sky130_fd_pr__pfet_01v8_lvt w=45 l=12 ad=13.05 as=13.05 pd=90.58 ps=90.58
 
 *---- start-up
-* vtp and vbs drive about 12000 and 4400 um2 of gate from 0.5 uA: alone they
+* vtp and vbs drive about 14000 and 4400 um2 of gate from 0.5 uA: alone they
 * take 40 us to settle after a supply step, longer than the pseudo-transient
 * that finds the whole IP's operating point. While the folding nodes sit high
 * (sinks and top sources still off), mkn charges vbs and mkt pulls vtp down.
@@ -49,21 +48,37 @@ xmt4 cs ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=1
 xmt5 cs ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * input pair: 200/5, 1000 um2 each, weak inversion (gm 43 uS at 2.5 uA).
 * Its offset is a pivot error that no calibration removes, and it is most of
-* vcbuf's (0.49 of 0.55 mV sigma by the kit's Avt). Larger devices miss the
-* settling budget: the DAC drives vin through 100 kohm, and m2's gate charge
-* to cs flows through it while cs follows a step.
+* vcbuf's: 0.49 mV sigma by the kit's Avt; the whole cell's sigma over the
+* ten-draw run at tt is 0.49 mV (vcbuf_offset).
 * m1 (gate fb) is the inverting input.
-xm1 f1 fb cs cs sky130_fd_pr__pfet_01v8_lvt w=200 l=5 nf=8 ad=58 as=58 pd=400.58 ps=400.58
-xm2 f2 vin cs cs sky130_fd_pr__pfet_01v8_lvt w=200 l=5 nf=8 ad=58 as=58 pd=400.58 ps=400.58
-cnw_cs cs vssa 0.5p $ estimate: the pair's n-well, about 3500 um2 to substrate
-* top sources: 6 units each, 90/60 (three in series), 4.1 uA: bias-fed,
-* so their size costs no pole
-xmp1a p1a vtp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=90 l=20 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xmp1b p1b vtp p1a vdda sky130_fd_pr__pfet_01v8_lvt w=90 l=20 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xmp1c ml vtp p1b vdda sky130_fd_pr__pfet_01v8_lvt w=90 l=20 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xmp2a p2a vtp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=90 l=20 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xmp2b p2b vtp p2a vdda sky130_fd_pr__pfet_01v8_lvt w=90 l=20 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xmp2c v1 vtp p2b vdda sky130_fd_pr__pfet_01v8_lvt w=90 l=20 ad=26.1 as=26.1 pd=180.58 ps=180.58
+* Bulk on nw, not on cs. The DAC string drives vin through 0.1..1.5 Mohm
+* (rising with the code); with the bulk on cs the whole gate capacitance
+* tied vin to cs, which follows fb, and the loop lost about 20 degrees near
+* its crossover. On nw only Cgs does. The body effect also lifts cs by about
+* 0.2 V, which keeps m2 saturated at ff, 85 C (0.13 V across it there with
+* the bulk on cs).
+xm1 f1 fb cs nw sky130_fd_pr__pfet_01v8_lvt w=200 l=5 nf=8 ad=58 as=58 pd=400.58 ps=400.58
+xm2 f2 vin cs nw sky130_fd_pr__pfet_01v8_lvt w=200 l=5 nf=8 ad=58 as=58 pd=400.58 ps=400.58
+* nw: the pair's own n-well, at vdda through 2 Mohm and held by 6.6 pF of
+* gate: AC ground at the loop's crossover, and the supply reaches it only
+* below about 12 kHz. A bulk on vdda itself put the supply onto vin through
+* the gates (vc following vdda at 100 kHz). mw, a diode, lifts nw to within
+* a threshold of vdda at power-up, and xrw takes it the rest of the way with
+* a time constant of about 20 us (nw's 11 pF, the pair's gates included);
+* in operation mw carries no current.
+xrw vdda nw vssa sky130_fd_pr__res_xhigh_po w=0.35 l=350
+xmw nw nw vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcw1 vssa nw vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xcw2 vssa nw vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+cnw_nw nw vssa 0.5p $ estimate: the pair's n-well, about 3500 um2 to substrate
+* top sources: 6 units each, 270/24 (two in series), 4.1 uA: bias-fed, so
+* their size costs no pole. W/L 11 keeps them saturated in the 0.32 V that
+* mpo's Vsg leaves at ff, 85 C, 1.98 V; at W/L 1.5 they ran in triode there,
+* the first stage's gain fell by 20 dB and vc rose 30..60 mV above 2 vin.
+xmp1a p1a vtp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=270 l=12 nf=6 ad=78.3 as=78.3 pd=540.58 ps=540.58
+xmp1b ml vtp p1a vdda sky130_fd_pr__pfet_01v8_lvt w=270 l=12 nf=6 ad=78.3 as=78.3 pd=540.58 ps=540.58
+xmp2a p2a vtp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=270 l=12 nf=6 ad=78.3 as=78.3 pd=540.58 ps=540.58
+xmp2b v1 vtp p2a vdda sky130_fd_pr__pfet_01v8_lvt w=270 l=12 nf=6 ad=78.3 as=78.3 pd=540.58 ps=540.58
 * cascodes at 4.1 uA. mc2 carries the compensation current: 40/1, weak
 * inversion, gm about 98 uS keeps the loop through Cc damped at 5 pF.
 * mc1 only feeds the mirror: 10/1 keeps the mirror node ml light.

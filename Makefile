@@ -68,7 +68,7 @@ clean:
 # Recorded runs, outside CI (results in doc/, with the run named).
 JOBS ?= 8
 CROSSINGS := ff_hot_lowv ss_cold_rclow ff_hot_rchigh tt_lowv tt_highv
-CROSSING_BENCHES := dac vcbuf_loop startup ota_loop cal ac thd
+CROSSING_BENCHES := dac vcbuf_loop vcbuf_loop_ip startup ota_loop cal ac thd
 
 # BENCH over the 10-draw mismatch run at each of CORNERS
 mismatch = mkdir -p build/signoff; \

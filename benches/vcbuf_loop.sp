@@ -1,9 +1,11 @@
 * vcbuf_loop: Vc buffer stability (Tian) at 5, 25, 60 pF and vin 0.5 / 0.725 V, and its settling
 *
-* Six copies of vcbuf, each in its own closed loop (gain 2) with its load, fed
-* as in Ruftune: vin from the DAC switch tree (100 kohm, 0.5 pF), ibias sunk
-* by a 1 uA source as the bias block does. The load is the rcell gates, a
-* plain capacitor (the lead's estimate 25 pF, the design range 5..60 pF).
+* Six copies of vcbuf, each in its own closed loop (gain 2) with its load: vin
+* from 100 kohm and 0.5 pF, ibias sunk by a 1 uA source as the bias block
+* does. The DAC string's own source resistance is 0.1..1.5 Mohm, rising with
+* the code; bench vcbuf_loop_ip judges the loop with the string itself and
+* the rcell gates, in the whole IP. The load here is a plain capacitor for
+* the rcell gates (the lead's estimate 25 pF, the design range 5..60 pF).
 *
 * Loop gain: Tian's method, with the break in the first segment of the gain
 * divider's top leg (xrt1, between vout and t1 inside the cell): the divider

@@ -116,7 +116,8 @@ xmab1 gso vdda ab1 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=19 ad=0.145 as=0.145 pd=
 xmab2 ab1 vdda ab2 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=19 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmab3 ab2 vdda vbn vssa sky130_fd_pr__nfet_01v8 w=0.5 l=19 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-*---- compensation: 5.2 pF of MIM from vout into f2 (loop crossover 0.47..0.67 MHz)
+*---- compensation: 5.2 pF of MIM from vout into f2 (loop crossover 0.51..0.81 MHz
+* with 100 kohm at vin and 5..60 pF on vout, 0.37 MHz in the IP at ss_hot)
 xcc1 f2 vout sky130_fd_pr__cap_mim_m3_1 w=36.06 l=36.06
 xcc2 f2 vout sky130_fd_pr__cap_mim_m3_1 w=36.06 l=36.06
 
@@ -126,7 +127,7 @@ xcc2 f2 vout sky130_fd_pr__cap_mim_m3_1 w=36.06 l=36.06
 * xcl: 4 pF across the top leg, from t1 so that every feedback path runs
 * through xrt1, where the loop bench breaks the loop. It cancels the pole of
 * m1's gate at fb and adds lead near the crossover against the pole that
-* m2's gate makes with the DAC's 100 kohm.
+* m2's gate makes with the source resistance at vin.
 xrt1 vout t1 vssa sky130_fd_pr__res_high_po w=5.94 l=128
 xrt2 t1 t2 vssa sky130_fd_pr__res_high_po w=5.94 l=128
 xrt3 t2 t3 vssa sky130_fd_pr__res_high_po w=5.94 l=128

@@ -302,3 +302,9 @@ Found after the reviews
      - The CMFB mirror at W/L 0.5 takes r 0.07 V lower; xq1/xq2 and
        xm9/xm10 wider keep the CM margins.
      - Row thd_hot_lowv (-59.1 dB); ``make crossings``.
+   * - A2
+     - vcbuf: edge 3,634 Hz after -20 to 85 C at 1.98 V, ff; loop 43.7 degrees
+       behind the DAC string at ss_hot.
+     - medium
+     - Input pair on its own quiet n-well; top sources at W/L 11.
+     - Rows drift_edge_cold_hot_hv, vcbuf_pm_ip, vcbuf_pm_ip_top.

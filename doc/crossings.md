@@ -14,7 +14,8 @@ block changed after that commit is run again on the later one.
 `ota_loop` and `startup`, on 7266572 with `make crossings
 CROSSING_BENCHES="startup ota_loop cal ac thd"` (2026-12-26, schematic).
 Margins are the least over the five OTA positions and the codes 8, 64 and
-119; the bias current is the least of its seven outputs.
+119; the bias current is the least of its seven outputs. The run on 13dea4e
+below gave the same figures.
 
 | crossing | pm_dm (deg) | pm_cm (deg) | bias current (uA) | bias_ok rises / falls (V) | startup |
 |---|---|---|---|---|---|
@@ -35,46 +36,53 @@ corners and still under 1.62 V.
 
 ## vcbuf
 
-`vcbuf_loop`, on 4fcc1a8 (vcbuf has not changed since).
+`vcbuf_loop` (the buffer alone, vin from 100 kohm, 5..60 pF on vc) and
+`vcbuf_loop_ip` (the whole IP at the crossing's own frozen code and at code
+127, vin from the DAC string, vc on the rcell gates), on 13dea4e with `make
+crossings` (2026-12-26, schematic). The slowest step is the slowest of the
+large steps and the recovery from above the range, over the three loads.
 
-| crossing | pm (deg) | DC loop gain, code 8 (dB) | slowest large step (ns) | start from a supply step (ns) |
-|---|---|---|---|---|
-| ff, 85 C, 1.62 V | 52.4 | 38.9 | **2,073** | 8,588 |
-| ss, -20 C, RC low | 59.5 | 81.1 | 1,437 | 8,193 |
-| ff, 85 C, RC high | 57.6 | 37.6 | 1,870 | 9,131 |
-| tt, 1.62 V | 60.6 | 73.7 | 1,626 | 8,737 |
-| tt, 1.98 V | 60.3 | 73.2 | 1,584 | 9,908 |
+| crossing | pm, alone (deg) | loop gain at 10 Hz, vin 0.5 V (dB) | slowest large step (ns) | code | pm in the IP, frozen / 127 (deg) | vc - 2 DAC (mV) |
+|---|---|---|---|---|---|---|
+| ff, 85 C, 1.62 V | 62.9 | 63.4 | 1,597 | 30 | 68.6 / 72.2 | 2.57 |
+| ss, -20 C, RC low | 68.3 | 74.2 | 1,510 | 66 | 75.1 / 77.8 | 0.36 |
+| ff, 85 C, RC high | 68.4 | 62.4 | 1,761 | 51 | 75.0 / 76.3 | 2.34 |
+| tt, 1.62 V | 68.7 | 73.3 | 1,313 | 55 | 74.8 / 76.7 | 1.00 |
+| tt, 1.98 V | 69.2 | 73.6 | 1,342 | 55 | 75.9 / 76.3 | 1.92 |
 
-The large step to the top code at ff, 85 C, 1.62 V settles in 2,073 ns,
-over the 2 us that vcbuf is sized for (the precharge of a trial). It is
-listed in `signoff/pending` (crossing_vcbuf_settle). The loop gain at ff and
-85 C is low (38..39 dB), and vc lands 13 mV (RC low) and 16 mV (RC high)
-above twice its input at the bottom of the range (tt: 1 mV). The calibration
-takes that in, but a part of it that moves with temperature is a pivot error
-after a temperature step; the drift rows at ss_hot and ff_cold carry it, and
-no crossing ran the drift bench.
+Every loop meets the specification's 45 degrees, and every large step
+settles within the 2 us of a trial's precharge. Before vcbuf's input pair
+had its own n-well and its top sources W/L 11 (4fcc1a8, `make crossings`),
+the same crossings gave 52.4..60.6 degrees alone; at ff, 85 C, 1.62 V the
+loop gain was 38.9 dB and vc sat 13 mV above twice its input at the bottom
+of the range, and the slowest large step there took 2,971 ns (60 pF, the
+large step down to the bottom, `signoff sim` vcbuf_loop on 003ecf3, the same
+cell; this table then read the 5 pF cases only, 2,073 ns). The same bench at
+ff, 85 C, 1.98 V (`signoff sim` vcbuf_loop_ip at ff_cold with temp 85, on
+13dea4e, schematic; code 30) gives 69.8 / 71.3 degrees and 3.85 mV. The 1
+LSB steps settle in 532..663 ns at the crossings.
 
 ## DAC, calibration and response
 
 `dac` (nominal draw; it also prints its mismatch run of 10 draws, for its
 pivot) on a33e215 (2026-12-25, schematic; the DAC, span and pivot cells
-have not changed since); `cal` and `ac` on 7266572 in the run above
+have not changed since); `cal` and `ac` on 13dea4e in the vcbuf run above
 (2026-12-26, schematic). The span ratio is the DAC's span above the pivot
 at -20 and 85 C over its value at 27 C against (T / 300.15 K)^1.2, at the
 crossing's supply.
 
 | crossing | span_err_cold (%) | span_err_hot (%) | code | tau_err (%) | vc (V) | edge (Hz) | ripple (dB) |
 |---|---|---|---|---|---|---|---|
-| ff, 85 C, 1.62 V | -0.28 | **-0.67** | 27 | -1.49 | 1.134 | 3,431 | 0.62 |
-| ss, -20 C, RC low | +0.01 | -0.25 | 66 | -0.60 | 1.172 | 3,375 | 0.65 |
-| ff, 85 C, RC high | -0.25 | **-0.54** | 49 | -0.51 | 1.223 | 3,434 | 0.62 |
-| tt, 1.62 V | -0.33 | -0.47 | 55 | -0.86 | 1.187 | 3,420 | 0.64 |
-| tt, 1.98 V | -0.35 | -0.30 | 55 | -1.32 | 1.188 | 3,437 | 0.64 |
+| ff, 85 C, 1.62 V | -0.28 | **-0.67** | 30 | -0.87 | 1.132 | 3,406 | 0.61 |
+| ss, -20 C, RC low | +0.01 | -0.25 | 66 | -0.54 | 1.171 | 3,374 | 0.64 |
+| ff, 85 C, RC high | -0.25 | **-0.54** | 51 | -0.96 | 1.225 | 3,449 | 0.63 |
+| tt, 1.62 V | -0.33 | -0.47 | 55 | -0.88 | 1.187 | 3,421 | 0.65 |
+| tt, 1.98 V | -0.35 | -0.30 | 55 | -1.47 | 1.189 | 3,441 | 0.63 |
 
 The calibration and the response meet their rows at every crossing: tau
-within -1.5..-0.5% (limit +-4%), the edge 3,375..3,437 Hz (limit
+within -1.5..-0.5% (limit +-4%), the edge 3,374..3,449 Hz (limit
 3,196..3,604 Hz), ripple at most 0.65 dB (limit 0.8), every search done in
-65.5 cycles, the code 27..66 (8 to spare at each end is the plan). The DAC's
+65.5 cycles, the code 30..66 (8 to spare at each end is the plan). The DAC's
 span at 85 C falls short at 1.62 V: -0.47% at tt, -0.54% and -0.67% at ff
 with R and C high and low, against +-0.5%, where the four corners give -0.31
 to -0.36% and tt at 1.98 V gives -0.30%. The shortfall grows as the supply
@@ -83,8 +91,9 @@ falls, so it is the span cell's output stack (two 4/20 lvt PMOS at about
 headroom, not the delta-Vbe law. It is not mended yet and stands in
 `signoff/pending` (crossing_span_hot). Its weight on the product shows in
 the drift rows at ff, which step between -20 C at 1.98 V and 85 C at 1.62 V
-(both ways) with the code held, and met with edges of 3,305 and 3,474 Hz
-(CI's run of d6c0851, schematic).
+(both ways), and from -20 C to 85 C at 1.98 V, with the code held, and met
+with edges of 3,469, 3,318 and 3,339 Hz (`signoff sim` drift at ff_cold on
+13dea4e, schematic).
 
 The first start of these runs, on a33e215's Makefile, ran the cal bench's
 whole mismatch run (11 draws) at each crossing and was stopped; the
@@ -95,16 +104,16 @@ logs, not judged.
 
 ## THD
 
-`thd` on 7266572 in the run above (2026-12-26, schematic): 1 kHz, 400 mVpp
-differential, at the code that the crossing's own calibration froze.
+`thd` on 13dea4e in the vcbuf run above (2026-12-26, schematic): 1 kHz,
+400 mVpp differential, at the code that the crossing's own calibration froze.
 
 | crossing | code | THD (dB) |
 |---|---|---|
-| ff, 85 C, 1.62 V | 27 | -59.1 |
+| ff, 85 C, 1.62 V | 30 | -58.9 |
 | ss, -20 C, RC low | 66 | -60.4 |
-| ff, 85 C, RC high | 49 | -67.3 |
+| ff, 85 C, RC high | 51 | -67.5 |
 | tt, 1.62 V | 55 | -67.9 |
-| tt, 1.98 V | 55 | -66.8 |
+| tt, 1.98 V | 55 | -66.9 |
 
 Every crossing meets the specification's -50 dB. Fast process at 85 C and
 1.62 V is the case of row thd_hot_lowv, which CI runs.

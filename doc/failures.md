@@ -622,3 +622,61 @@ names the run that showed it (schematic level unless said).
   better matching constant, about 0.5 V more Vsg, tail sources biased
   from pt for headroom) gave -63..-65 dB and 24..36 degrees. The mirror at
   W/L 1 gave -64 dB and 37.6..43.4 degrees at ff, 85 C, 1.62 V.
+
+## vcbuf: the edge after a temperature rise at 1.98 V, and its loop behind the DAC
+- Seen: a part calibrated at ff, -20 C, 1.98 V (code 28) and run at 85 C,
+  1.98 V had its edge at 3,633.7 Hz against at most 3,604 (`signoff sim`
+  drift at ff_cold with that case added, on the cells of 003ecf3,
+  schematic); the drift rows stepped to 85 C at 1.62 V only, where the
+  error is about half. And vcbuf's loop in the whole IP, driven by the DAC
+  string and loaded by the rcell gates, had 43.70 degrees at ss_hot at the
+  frozen code 93 and 34.66 at code 127 (`signoff sim` vcbuf_loop_ip at
+  ss_hot, same cells), where the buffer's own loop bench, with an ideal
+  100 kohm source, read 62.3. Rows drift_edge_cold_hot_hv,
+  drift_ripple_cold_hot_hv, vcbuf_pm_ip and vcbuf_pm_ip_top (878ac15) now
+  hold both cases.
+- Cause of the first: vc less twice the DAC was +60 mV at code 0 and
+  +31 mV at code 28 at ff, 85 C, 1.98 V, against 1.3 mV at -20 C (scratch
+  runs of span, pivot, dacstr and vcbuf alone, each corner's bias current,
+  7 pF on vc, schematic). Two headroom losses hot at fast process: the
+  input pair's common source cs sat 0.13 V above the folding node f2
+  (m2, weak inversion, at the edge of saturation), and the output side's
+  top sources (three lvt 90/20 in series, W/L 1.5, 0.55 V of overdrive)
+  had only mpo's Vsg, 0.32 V, and ran in triode. The loop gain at 1 kHz was
+  35.0 dB there (59 dB at -20 C). The calibration takes the error in where
+  it runs; its change with temperature is a pivot error.
+- Cause of the second: the DAC string's source resistance at vin rises with
+  the code, 0.09, 0.34, 0.60 and 1.5 Mohm at codes 0, 64, 93 and 127 at
+  ss_hot (scratch AC runs of span, pivot and dacstr, schematic). With the
+  pair's bulk on cs, its whole gate capacitance tied vin to cs, which
+  follows fb; behind that resistance vin followed cs near the crossover and
+  halved the pair's drive there. The buffer's bench drove vin from 100 kohm.
+- Fix (13dea4e): the pair's bulk on nw, its own n-well, fed from vdda by
+  2 Mohm of xhigh_po, held by 6.6 pF of NMOS gate, with a diode-connected
+  lvt PMOS for power-up; the top sources as two lvt 270/12 in series (W/L
+  11). On 13dea4e (`signoff sim`, schematic): vcbuf_loop_ip at ss_hot 76.42
+  degrees at code 93 and 80.05 at code 127; drift at ff_cold 3,338.9 Hz
+  for that case. In the scratch runs above, vc less twice the DAC at code
+  28 is 1.8 mV at ff, -20 C and 3.9 mV at 85 C, both at 1.98 V.
+- Not taken (scratch, schematic): a capacitor from cs to vssa (2, 5 and
+  10 pF gave 45.0, 48.1 and 54.4 degrees at ss_hot, code 93: cs is a
+  source follower's output, about 10 kohm); the bulk on vdda (81 degrees,
+  but vc followed vdda at 100 kHz, 0 dB at ss_hot against -15.2 dB
+  before); nw fed by 250 kohm or 1 Mohm (vc at 100 kHz -5.9 and -12.5 dB
+  at ss_hot; 2 Mohm gives -14.4 dB); the pair's bulk moved alone (20.9 mV
+  and 35.8 dB at code 28 at ff, 85 C, 1.98 V).
+- What it costs (scratch and `signoff sim` vcbuf_loop on the same
+  devices): vc's supply rejection at 1 kHz -43.1 dB at tt (-46.9 dB
+  before); after a 1 us supply ramp vc is within 2 mV of its 200 us level
+  after 20.9 us at ss_hot and 30.5 us at ss_cold (19.0 and 9.6 us before),
+  nw's time constant through 2 Mohm; the offset's sigma over 10 draws at
+  tt 0.488 mV (0.436 mV on 2c06182, limit 0.7). With the 100 kohm source,
+  the large steps down at ss_cold settle in 1,552 ns (1,099 ns before),
+  the recovery from above the range in 1,693 ns (1,282 ns) and the 1 LSB
+  steps 10..15% slower, at most 668 ns; the slowest large step at ff,
+  85 C, 1.62 V fell to 1,597 ns from 2,971 ns (60 pF, the large step down
+  to the bottom: the crossings table had read the 5 pF cases only, 2,073 ns).
+- Seen, not pursued (no other work in that issue): with the DAC string as
+  the source, vc settles within 0.9 mV 2.2..5.2 us after a search step at
+  ss_hot (4.3..8.0 us before), the string's own node 4..8 us, against the
+  2 us precharge (scratch transients of span, pivot, dacstr and vcbuf).

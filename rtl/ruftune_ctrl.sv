@@ -47,7 +47,8 @@
 // (rst_n released on a supply ramp, or bias lost), it waits 32 cycles after
 // bias_ok is high again before it starts. bias_ok rises at 1.46..1.56 V, and
 // the supply may still be climbing to 1.62 V or more; the span, pivot and
-// vcbuf cells settle some 20 us after it. On a 100 us ramp with rst_n
+// vcbuf cells settle after it (vc within 2 mV of its later level 62 us after
+// a 1 us supply ramp at ss_cold). On a 100 us ramp with rst_n
 // released at 30 us, a search that started at once froze 63 at ss_hot
 // against 93 (design review R5). With bias_ok already high at the release,
 // the search starts at edge 3 as below. After the

@@ -329,7 +329,8 @@ proc bench::logic_options {} {
 
 # Operating point of the tuner's transient decks: a 200 us pseudo-transient,
 # by which every start-up is done. ngspice's default of 10 us ends before the
-# span cell, the pivot and vcbuf have started (about 20 us).
+# span cell, the pivot and vcbuf have started (vc is within 2 mV of its later
+# level 62 us after a 1 us supply ramp at ss_cold).
 proc bench::started_op {} {
     return "optran 0 0 0 1u 200u 0"
 }

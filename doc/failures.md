@@ -669,7 +669,14 @@ names the run that showed it (schematic level unless said).
   devices): vc's supply rejection at 1 kHz -43.1 dB at tt (-46.9 dB
   before); after a 1 us supply ramp vc is within 2 mV of its 200 us level
   after 20.9 us at ss_hot and 30.5 us at ss_cold (19.0 and 9.6 us before),
-  nw's time constant through 2 Mohm; the offset's sigma over 10 draws at
+  nw's time constant through 2 Mohm. In the tuner's calibration deck at
+  ss_cold with vdda and vref up in 1 us, vc (code 64, held in reset) is
+  within 2 mV of its level at 151 us only 62 us after the ramp, and a search
+  released 20..60 us after the ramp froze 87 against the corner's 88 (80 us
+  and later: 88); on the cell before, a release 29 us after the same ramp
+  froze 88 (as reported when the release rule was asked for; not rerun
+  here). The datasheet's rule of use for rst_n follows these runs. The
+  offset's sigma over 10 draws at
   tt 0.488 mV (0.436 mV on 2c06182, limit 0.7). With the 100 kohm source,
   the large steps down at ss_cold settle in 1,552 ns (1,099 ns before),
   the recovery from above the range in 1,693 ns (1,282 ns) and the 1 LSB

@@ -308,3 +308,9 @@ Found after the reviews
      - medium
      - Input pair on its own quiet n-well; top sources at W/L 11.
      - Rows drift_edge_cold_hot_hv, vcbuf_pm_ip, vcbuf_pm_ip_top.
+   * - A3
+     - rst_n released 2 us after a 1 us ramp, or pulsed 2 us, froze 63 at
+       ss_cold against 88.
+     - medium
+     - Datasheet: release 150 us or more after the supply; low 10 us or more.
+     - Calibration-deck runs at ss_cold (13dea4e).

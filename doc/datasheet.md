@@ -23,21 +23,32 @@ a schematic figure. Not met yet, or not built yet: see `signoff/pending`.
 | outp, outn | out | common mode 0.35 V, 400 mVpp differential full scale | into the ADC's 2 pF per side |
 | vref | in | 1.2 V | from a bandgap buffer (1 kohm); about 10 uA into refstr's two strings and the DAC pivot's divider (9.0 uA and 0.55 uA at tt, scratch DC runs of the two cells, schematic) |
 | clk | in | 1 MHz, rail to rail | the calibration's time base: R C is set to 6 clock periods, so the edge follows the clock's frequency |
-| rst_n | in | active low | **raise it only after vdda is at least 1.62 V and vref has settled** (see below); low again and high starts a new calibration |
+| rst_n | in | active low | **rst_n may rise only 150 us or more after vdda has reached 1.62 V and vref has settled; an earlier release calibrates wrongly (a release 2 us after a 1 us ramp froze a wrong code at ss_cold)**; low for at least 10 us and high again starts a new calibration (a 2 us pulse calibrated wrongly at ss_cold); see below |
 | cal_done | out | rail to rail | high once the code is frozen |
 | cal_err | out | rail to rail | high with cal_done when the search railed (code 0 or 127) or the comparator never changed, after one retry; the code stays frozen |
 | code[6:0] | out | rail to rail | the frozen code (64 from reset) |
 
 Rules of use:
-- rst_n may rise only after vdda has reached at least 1.62 V and vref has
-  settled. The calibration runs once after rst_n rises, and its code holds
-  until the next reset; a search at a lower supply may rail the code
-  (second review of the plan, case 4). The internal `bias_ok` (bias current
-  present and vdda above its threshold) holds the search while the bias is
-  not up: it is a check on the bias, not a permission to calibrate below
-  1.62 V. bias_ok rose at
-  1.462 (ss_hot) .. 1.501 V (ff_cold) and fell 26..27 mV lower (bench
-  `startup`, schematic, the whole sign-off run of 2026-12-24).
+- rst_n may rise only 150 us or more after vdda has reached 1.62 V and vref
+  has settled; an earlier release calibrates wrongly (a release 2 us after a
+  1 us ramp froze a wrong code at ss_cold). rst_n low for at least 10 us and
+  high again starts a new calibration (a 2 us pulse calibrated wrongly at
+  ss_cold). The 150 us and the 10 us come from one-off runs of the tuner's
+  calibration deck (its fixture and live logic as scripts/bench.tcl writes
+  them; not a bench of CI; schematic, on 13dea4e) at ss_cold, where the
+  corner's own calibration, from a settled start, freezes 88. With vdda and
+  vref up in 1 us, releases 2, 20, 40 and 60 us after the ramp froze 63, 87,
+  87 and 87, and releases 80, 100 and 150 us after it froze 88; vc, at code
+  64 in reset, was within 2 mV of its level at 151 us from 62 us after the
+  ramp. After a first calibration (88), rst_n low for 2 us gave 63, and low
+  for 5, 10 and 20 us gave 88. The calibration runs once after rst_n rises,
+  and its code holds until the next reset; a search at a lower supply may
+  rail the code (second review of the plan, case 4). The internal `bias_ok`
+  (bias current present and vdda above its threshold) holds the search while
+  the bias is not up: it is a check on the bias, not a permission to
+  calibrate below 1.62 V. bias_ok rose at 1.462 (ss_hot) .. 1.501 V
+  (ff_cold) and fell 26..27 mV lower (bench `startup`, schematic, the whole
+  sign-off run of 2026-12-24).
 - The code is found once and holds over -20..85 C: vc itself follows
   temperature as vc = 0.97 V + S(code) (T / 300.15 K)^1.2, the law that holds
   an rcell's resistance at every process corner. The DAC's span above its

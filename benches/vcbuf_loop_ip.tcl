@@ -11,8 +11,9 @@
 # (err_frozen_mv, err_top_mv).
 #
 # The DAC's source resistance at vin rises with the code (about 0.1 Mohm at
-# code 0 and 1.5 Mohm at code 127 at ss_hot, from its switch tree and tap), so
-# the loop is judged at the codes where it is used.
+# code 0 and 1.5 Mohm at code 127 at ss_hot, from its switch tree and tap, in
+# scratch AC runs of the DAC's cells, schematic), so the loop is judged at the
+# codes where it is used.
 #
 # Loop gain: Tian's method with the break in the first segment of the gain
 # divider's top leg (xrt1, vout to t1 inside vcbuf), as the buffer's own loop

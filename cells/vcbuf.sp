@@ -61,10 +61,10 @@ xm1 f1 fb cs nw sky130_fd_pr__pfet_01v8_lvt w=200 l=5 nf=8 ad=58 as=58 pd=400.58
 xm2 f2 vin cs nw sky130_fd_pr__pfet_01v8_lvt w=200 l=5 nf=8 ad=58 as=58 pd=400.58 ps=400.58
 * nw: the pair's own n-well, at vdda through 2 Mohm and held by 6.6 pF of
 * gate: AC ground at the loop's crossover, and the supply reaches it only
-* below about 12 kHz. A bulk on vdda itself put the supply onto vin through
+* below about 7 kHz. A bulk on vdda itself put the supply onto vin through
 * the gates (vc following vdda at 100 kHz). mw, a diode, lifts nw to within
 * a threshold of vdda at power-up, and xrw takes it the rest of the way with
-* a time constant of about 20 us (nw's 11 pF, the pair's gates included);
+* a time constant of about 22 us (nw's 11 pF, the pair's gates included);
 * in operation mw carries no current.
 xrw vdda nw vssa sky130_fd_pr__res_xhigh_po w=0.35 l=350
 xmw nw nw vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -74,7 +74,7 @@ cnw_nw nw vssa 0.5p $ estimate: the pair's n-well, about 3500 um2 to substrate
 * top sources: 6 units each, 270/24 (two in series), 4.1 uA: bias-fed, so
 * their size costs no pole. W/L 11 keeps them saturated in the 0.32 V that
 * mpo's Vsg leaves at ff, 85 C, 1.98 V; at W/L 1.5 they ran in triode there,
-* the first stage's gain fell by 20 dB and vc rose 30..60 mV above 2 vin.
+* the loop gain fell by about 24 dB and vc rose 16..60 mV above 2 vin.
 xmp1a p1a vtp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=270 l=12 nf=6 ad=78.3 as=78.3 pd=540.58 ps=540.58
 xmp1b ml vtp p1a vdda sky130_fd_pr__pfet_01v8_lvt w=270 l=12 nf=6 ad=78.3 as=78.3 pd=540.58 ps=540.58
 xmp2a p2a vtp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=270 l=12 nf=6 ad=78.3 as=78.3 pd=540.58 ps=540.58

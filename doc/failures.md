@@ -683,6 +683,14 @@ names the run that showed it (schematic level unless said).
   steps 10..15% slower, at most 668 ns; the slowest large step at ff,
   85 C, 1.62 V fell to 1,597 ns from 2,971 ns (60 pF, the large step down
   to the bottom: the crossings table had read the 5 pF cases only, 2,073 ns).
+- The design review's R5 run (make review-r5 on d607b51, schematic): at
+  ss_hot the calibration held at 1.52 V froze 96 against 93 at 1.62 V
+  (94 before), 3 codes off against the review's 1; tt and ff_cold held
+  (55 and 28 in all three cases). In a scratch copy of that deck the DAC
+  node still crept up at the strobe of the trial at 96, where before it had
+  rung to 0.740 V and back (the old loop had 31.6 degrees there). Listed in
+  `signoff/pending` (review_r5_rst_partway); 1.52 V is under the specified
+  supply.
 - Seen, not pursued (no other work in that issue): with the DAC string as
   the source, vc settles within 0.9 mV 2.2..5.2 us after a search step at
   ss_hot (4.3..8.0 us before), the string's own node 4..8 us, against the

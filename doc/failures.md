@@ -635,16 +635,16 @@ names the run that showed it (schematic level unless said).
   100 kohm source, read 62.3. Rows drift_edge_cold_hot_hv,
   drift_ripple_cold_hot_hv, vcbuf_pm_ip and vcbuf_pm_ip_top (878ac15) now
   hold both cases.
-- Cause of the first: vc less twice the DAC was +60 mV at code 0 and
-  +31 mV at code 28 at ff, 85 C, 1.98 V, against 1.3 mV at -20 C (scratch
-  runs of span, pivot, dacstr and vcbuf alone, each corner's bias current,
-  7 pF on vc, schematic). Two headroom losses hot at fast process: the
-  input pair's common source cs sat 0.13 V above the folding node f2
-  (m2, weak inversion, at the edge of saturation), and the output side's
-  top sources (three lvt 90/20 in series, W/L 1.5, 0.55 V of overdrive)
-  had only mpo's Vsg, 0.32 V, and ran in triode. The loop gain at 1 kHz was
-  35.0 dB there (59 dB at -20 C). The calibration takes the error in where
-  it runs; its change with temperature is a pivot error.
+- Cause of the first: vc less twice the DAC was +60 mV at code 0 and +31 mV
+  at code 28 at ff, 85 C, 1.98 V, against 1.3 mV at -20 C (scratch runs of
+  span, pivot, dacstr and vcbuf alone, each corner's bias current, 7 pF on
+  vc, schematic). Two headroom losses hot at fast process: the input pair's
+  common source cs sat 0.07 V above the folding node f2 at code 0 (0.13 V
+  with 1 uA of bias; m2, in weak inversion, at the edge of saturation), and
+  the output side's top sources (three lvt 90/20 in series, W/L 1.5, 0.55 V
+  of overdrive) had only mpo's Vsg, 0.32 V, and ran in triode. The loop gain
+  at 1 kHz was 35.0 dB there (59 dB at -20 C). The calibration takes the
+  error in where it runs; its change with temperature is a pivot error.
 - Cause of the second: the DAC string's source resistance at vin rises with
   the code, 0.09, 0.34, 0.60 and 1.5 Mohm at codes 0, 64, 93 and 127 at
   ss_hot (scratch AC runs of span, pivot and dacstr, schematic). With the
@@ -665,24 +665,23 @@ names the run that showed it (schematic level unless said).
   before); nw fed by 250 kohm or 1 Mohm (vc at 100 kHz -5.9 and -12.5 dB
   at ss_hot; 2 Mohm gives -14.4 dB); the pair's bulk moved alone (20.9 mV
   and 35.8 dB at code 28 at ff, 85 C, 1.98 V).
-- What it costs (scratch and `signoff sim` vcbuf_loop on the same
-  devices): vc's supply rejection at 1 kHz -43.1 dB at tt (-46.9 dB
-  before); after a 1 us supply ramp vc is within 2 mV of its 200 us level
-  after 20.9 us at ss_hot and 30.5 us at ss_cold (19.0 and 9.6 us before),
-  nw's time constant through 2 Mohm. In the tuner's calibration deck at
-  ss_cold with vdda and vref up in 1 us, vc (code 64, held in reset) is
-  within 2 mV of its level at 151 us only 62 us after the ramp, and a search
-  released 20..60 us after the ramp froze 87 against the corner's 88 (80 us
-  and later: 88); on the cell before, a release 29 us after the same ramp
-  froze 88 (as reported when the release rule was asked for; not rerun
-  here). The datasheet's rule of use for rst_n follows these runs. The
-  offset's sigma over 10 draws at
+- What it costs (scratch and `signoff sim` vcbuf_loop on the same devices):
+  vc's supply rejection at 1 kHz -43.1 dB at tt (-46.9 dB before); after a 1
+  us supply ramp vc is within 2 mV of its 200 us level after 20.9 us at
+  ss_hot and 30.4 us at ss_cold (19.0 and 9.6 us before), nw's time constant
+  through 2 Mohm. In the tuner's calibration deck at ss_cold with vdda and
+  vref up in 1 us, vc (code 64, held in reset) is within 2 mV of its level
+  at 151 us only 62 us after the ramp, and a search released 20..60 us after
+  the ramp froze 87 against the corner's 88 (80 us and later: 88); on the
+  cell before, a release 29 us after the same ramp froze 88 (as reported
+  when the release rule was asked for; not rerun here). The datasheet's rule
+  of use for rst_n follows these runs. The offset's sigma over 10 draws at
   tt 0.488 mV (0.436 mV on 2c06182, limit 0.7). With the 100 kohm source,
-  the large steps down at ss_cold settle in 1,552 ns (1,099 ns before),
-  the recovery from above the range in 1,693 ns (1,282 ns) and the 1 LSB
-  steps 10..15% slower, at most 668 ns; the slowest large step at ff,
-  85 C, 1.62 V fell to 1,597 ns from 2,971 ns (60 pF, the large step down
-  to the bottom: the crossings table had read the 5 pF cases only, 2,073 ns).
+  the large steps down at ss_cold settle in 1,552 ns (1,099 ns before), the
+  recovery from above the range in 1,693 ns (1,282 ns) and the 1 LSB steps
+  10..15% slower, at most 668 ns; the slowest large step at ff, 85 C, 1.62 V
+  fell to 1,597 ns from 2,971 ns (60 pF, the large step down to the bottom:
+  the crossings table had read the 5 pF cases only, 2,073 ns).
 - The design review's R5 run (make review-r5 on d607b51, schematic): at
   ss_hot the calibration held at 1.52 V froze 96 against 93 at 1.62 V
   (94 before), 3 codes off against the review's 1; tt and ff_cold held

@@ -51,7 +51,10 @@ Rules of use:
   sign-off run of 2026-12-24).
 - The code is found once and holds over -20..85 C: vc itself follows
   temperature as vc = 0.97 V + S(code) (T / 300.15 K)^1.2, the law that holds
-  an rcell's resistance at every process corner. The DAC's span above its
+  an rcell's resistance at every process corner. vc is twice the DAC's
+  output through vcbuf, within 0.7..1.8 mV at the four corners and 3.9 mV
+  at ff, 85 C, 1.98 V (see the main figures); the part of that error that
+  moves with temperature is a pivot error after a temperature step. The DAC's span above its
   0.485 V pivot comes from a delta-Vbe current defined across units of its
   own string, less a flat part (cells span.sp and pivot.sp). A part
   calibrated at one end of the range and run at the other is checked by the
@@ -73,7 +76,7 @@ and about 1 us later its rail (its virtual grounds held at its own common
 mode, vcmr, so the filter's vcm does not move); cal_done rises, and the logic
 gates its own clock with the kit's ICG. The search takes 66 cycles from
 rst_n's release to cal_done (65.5 measured at every corner, bench `cal`,
-schematic, CI's run of 50290a8).
+schematic, CI's run of f32b3dc).
 
 The sequence of one bit, in clock cycles after the bit starts: 0..1
 precharge, 2..7 ramp, 8 strobe (the comparator decides 100..250 ns into it at
@@ -90,23 +93,25 @@ drawn by scripts/plot_datasheet.py, `make plots`):
 
 ![response at the four corners](response.png)
 
-Main figures, schematic, from CI's run of 50290a8 that the README's table
+Main figures, schematic, from CI's run of f32b3dc that the README's table
 names (tt unless said):
 
 | figure | value | bench |
 |---|---|---|
-| passband edge (highest -0.5 dB crossing) | 3,431 Hz; 3,356..3,444 Hz over the four corners | ac |
-| ripple, DC to the edge | 0.65 dB; 0.63..0.65 dB over the corners; not met over mismatch: 0.915 dB in draw 1 at ff_cold (signoff sim ac, draws 1 and 2, on ba9a7fd) | ac |
+| passband edge (highest -0.5 dB crossing) | 3,431 Hz; 3,364..3,443 Hz over the four corners | ac |
+| ripple, DC to the edge | 0.63 dB; 0.63..0.66 dB over the corners; not met over mismatch: 0.915 dB in draw 1 at ff_cold (signoff sim ac, draws 1 and 2, on ba9a7fd) | ac |
 | least stopband loss, 4.8 to 100 kHz | 41.5 dB at every corner | ac |
 | gain at 1 kHz, after the whole start-up | -0.44 dB (the ideal response: -0.44 dB) | function |
-| THD, 1 kHz, 400 mVpp differential | -67.2 dB; -53.0 dB at ff_cold, the worst corner; -59.1 dB at ff, 85 C, 1.62 V with R and C low (row thd_hot_lowv) | thd |
-| calibrated at one end of -20..85 C and run at the other (ss_hot, ff_cold) | edge 3,305..3,552 Hz, ripple at most 0.65 dB; over 10 mismatch draws (make drift-mismatch on ba9a7fd) edge 3,246..3,575 Hz, ripple up to 1.07 dB, over 0.8 dB in 7 of 40 cases (the draws' own ripple, not the step) | drift |
+| THD, 1 kHz, 400 mVpp differential | -67.3 dB; -53.1 dB at ff_cold, the worst corner; -58.9 dB at ff, 85 C, 1.62 V with R and C low (row thd_hot_lowv) | thd |
+| calibrated at one end of -20..85 C and run at the other (ss_hot, ff_cold) | edge 3,316..3,552 Hz, ripple at most 0.66 dB; at ff from -20 C to 85 C at 1.98 V: 3,339 Hz, 0.60 dB; over 10 mismatch draws (make drift-mismatch on ba9a7fd, the vcbuf before 13dea4e) edge 3,246..3,575 Hz, ripple up to 1.07 dB, over 0.8 dB in 7 of 40 cases (the draws' own ripple, not the step) | drift |
 | output noise, 300 to 3,400 Hz (.noise, code frozen) | 106 uVrms; 96..110 uVrms over the corners | noise |
-| supply current after calibration, replica powered down | 229 uA | function |
+| supply current after calibration, replica powered down | 228 uA | function |
 | calibration time, rst_n to cal_done | 65.5 clock cycles at every corner | cal |
-| replica time constant against 6 us | -1.1%; -2.1..+1.3% over the corners and 40 mismatch samples | cal |
-| frozen code | 55; 28 (ff_cold) .. 93 (ss_hot); 27..94 over the mismatch samples | cal |
-| vc at the frozen code | 1.19 V; 1.07..1.40 V over the corners and samples | cal |
+| replica time constant against 6 us | -1.2%; -3.1..+1.1% over the corners and 40 mismatch samples (-3.1% in one draw at ss_hot, frozen at 96 against 91..94 in the others) | cal |
+| frozen code | 55; 28 (ff_cold) .. 93 (ss_hot); 26..96 over the mismatch samples | cal |
+| vc at the frozen code | 1.19 V; 1.07..1.41 V over the corners and samples | cal |
+| Vc buffer's loop in the whole IP (vin from the DAC string, vc on the rcell gates) | 75.4 degrees at the frozen code, 74.9..79.3 over the corners; 75.9, and 75.5..80.0 over the corners, at code 127 | vcbuf_loop_ip |
+| Vc buffer's error, vc less twice the DAC, at the frozen code | 1.44 mV; 0.69..1.80 mV over the corners; 3.85 mV at ff, 85 C, 1.98 V (signoff sim vcbuf_loop_ip at ff_cold with temp 85, on 13dea4e) | vcbuf_loop_ip |
 | supply rejection at 1 kHz (AC, clock still) | over 88 dB in every sample at tt; 85.5 dB and 87.6 dB the least of 10 samples at ss_cold and ff_cold (make psrr-mismatch on a33e215) | psrr |
 
 ## Blocks
@@ -121,7 +126,7 @@ names (tt unless said):
 | span | cells/span.sp | the DAC's span current: a delta-Vbe current across units of the string, less a flat part, so the span follows (T / 300.15 K)^1.2 |
 | pivot | cells/pivot.sp | holds the string's foot at 0.485 V from a divider of vref, with its own loop |
 | refstr | cells/refstr.sp | two strings: vcm for the filter and the pin, and vcmr with the replica's taps |
-| vcbuf | cells/vcbuf.sp | gain-2 buffer from the DAC to vc |
+| vcbuf | cells/vcbuf.sp | gain-2 buffer from the DAC to vc: two-stage Miller op-amp, lvt PMOS input pair on its own n-well (fed from vdda through 2 Mohm, held by 6.6 pF), common-source PMOS output, about 36 uA (bench vcbuf_loop at tt, ibias included) |
 | replica | cells/replica.sp | the replica integrator: six rcell segment pairs, 1.5714 pF, one filter OTA on its own switched rail, powered down after calibration |
 | strongarm | cells/strongarm.sp | StrongARM latch comparator, PMOS input, SR latch |
 | ruftune | cells/ruftune.sp | the tuner (bias, strings, vcbuf, replica, comparator, kit cells, the logic) and the filter |

@@ -682,6 +682,16 @@ names the run that showed it (schematic level unless said).
   10..15% slower, at most 668 ns; the slowest large step at ff, 85 C, 1.62 V
   fell to 1,597 ns from 2,971 ns (60 pF, the large step down to the bottom:
   the crossings table had read the 5 pF cases only, 2,073 ns).
+- CI's run of f32b3dc: every row met, but row tau_mismatch's worst at
+  ss_hot is -3.12% (-1.47% in CI's run of 50290a8, limit +-4%): one of the
+  ten draws froze 96 against 91..94 in the others. In a copy of that draw's
+  calibration deck with vc and the DAC traced (schematic), the trial at 96
+  went up: the DAC node was still creeping at its strobe (0.7024 V at
+  20.0 us, 0.7027 V at the strobe at 22.4 us) and vc with it,
+  likely because the DAC now charges the pair's gate-to-bulk capacitance
+  (not isolated). In that draw nw sat 7..41 mV above vdda (1.627..1.661 V),
+  a current into the well through the 2 Mohm whose source was not found.
+  Listed in `signoff/pending` (cal_dac_settle).
 - The design review's R5 run (make review-r5 on d607b51, schematic): at
   ss_hot the calibration held at 1.52 V froze 96 against 93 at 1.62 V
   (94 before), 3 codes off against the review's 1; tt and ff_cold held

@@ -1,39 +1,14 @@
-# vcbuf_loop_ip: the Vc buffer's loop in the whole IP, driven and loaded as
-# the top level has it: vin from the DAC string through its switch tree at the
-# code, ibias from the bias cell, vc loaded by every rcell gate and the vc
-# wire. Calibrate with the logic, then in the same draw, with the frozen logic
-# (replica and comparator off):
-#   frozen: at the frozen code (figures pm_frozen_deg, fc_frozen_hz)
-#   top:    at code 127, the highest trial code that the search can visit
-#           (figures pm_top_deg, fc_top_hz)
-# and the calibration's code; at each code also vc (vc_frozen_v, vc_top_v)
-# and the buffer's error, vc less twice the DAC's output, in mV
-# (err_frozen_mv, err_top_mv).
-#
-# The DAC's source resistance at vin rises with the code (about 0.1 Mohm at
-# code 0 and 1.5 Mohm at code 127 at ss_hot, from its switch tree and tap, in
-# scratch AC runs of the DAC's cells, schematic), so the loop is judged at the
-# codes where it is used.
-#
-# Loop gain: Tian's method with the break in the first segment of the gain
-# divider's top leg (xrt1, vout to t1 inside vcbuf), as the buffer's own loop
-# bench has it: a current i across the segment (resistance R) is a series
-# source e = i R. Run 1 injects 1 A from vc to t1 and is scaled by 1/R (R
-# from the operating point: the segment's current is read there, before any
-# AC analysis replaces it), giving a 1 V series source: the probe node is at
-# v(t1)/R - 1, the probe current -((v(vc) - v(t1))/R + 1)/R. Run 2 injects
-# 1 A into t1: the probe node is at v(t1), the probe current
-# -((v(vc) - v(t1))/R + 1). T = -1 / (1 - 1 / (2 (I1 V2 - V1 I2) - V1 - I2)).
-# pm = 180 + phase(T) at the first |T| = 1, or the least 180 + phase(T)
-# anywhere |T| >= 1 if that is lower.
-#
-# Operating point: the op and each AC analysis run the pseudo-transient of
-# the small-signal decks (bench::settle_op), three per code.
+# vcbuf_loop_ip: the Vc buffer's loop in the whole IP, at the frozen code and at code 127
 source [file join [file dirname [file dirname [file normalize [info script]]]] scripts bench.tcl]
 
 set code [dict get [bench::calibrate] code]
 bench::figure code $code
 
+# Tian's method with the break inside xrt1, the divider's first segment: a
+# current i across it is a series source i R. Run 1 injects 1 A and is
+# scaled by 1/R, read at the op because an AC analysis overwrites the
+# segment's current. The DAC's source resistance rises with the code, so
+# the loop is judged at the frozen code and at the highest trial code.
 set vc xdut.vc
 set t1 xdut.xtun.xvcb.t1
 set seg @r.xdut.xtun.xvcb.xrt1.rbody\[i\]

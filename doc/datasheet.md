@@ -50,15 +50,15 @@ Rules of use:
   (ff_cold) and fell 26..27 mV lower (bench `startup`, schematic, the whole
   sign-off run of 2026-12-24).
 - The code is found once and holds over -20..85 C: vc itself follows
-  temperature as vc = 0.97 V + S(code) (T / 300.15 K)^1.2, the law that holds
-  an rcell's resistance at every process corner. vc is twice the DAC's
-  output through vcbuf, within 0.7..1.8 mV at the four corners and 3.9 mV
-  at ff, 85 C, 1.98 V (see the main figures); the part of that error that
-  moves with temperature is a pivot error after a temperature step. The DAC's span above its
-  0.485 V pivot comes from a delta-Vbe current defined across units of its
-  own string, less a flat part (cells span.sp and pivot.sp). A part
-  calibrated at one end of the range and run at the other is checked by the
-  drift rows (see the results table).
+  temperature as vc = 0.97 V + S(code) (T / 300.15 K)^1.2, the law that
+  holds an rcell's resistance at every process corner. vc is twice the DAC's
+  output through vcbuf, within 0.7..1.8 mV at the four corners and 3.9 mV at
+  ff, 85 C, 1.98 V (see the main figures); the part of that error that moves
+  with temperature is a pivot error after a temperature step. The DAC's span
+  above its 0.485 V pivot comes from a delta-Vbe current defined across
+  units of its own string, less a flat part (cells span.sp and pivot.sp). A
+  part calibrated at one end of the range and run at the other is checked by
+  the drift rows (see the results table).
 - The input common mode must follow vcm within +-1 mV: the rcells'
   conductance follows the common mode of their ends (design review R1; rows
   edge_cm_hi and edge_cm_lo at ff_cold).
@@ -126,7 +126,7 @@ names (tt unless said):
 | span | cells/span.sp | the DAC's span current: a delta-Vbe current across units of the string, less a flat part, so the span follows (T / 300.15 K)^1.2 |
 | pivot | cells/pivot.sp | holds the string's foot at 0.485 V from a divider of vref, with its own loop |
 | refstr | cells/refstr.sp | two strings: vcm for the filter and the pin, and vcmr with the replica's taps |
-| vcbuf | cells/vcbuf.sp | gain-2 buffer from the DAC to vc: two-stage Miller op-amp, lvt PMOS input pair on its own n-well (fed from vdda through 2 Mohm, held by 6.6 pF), common-source PMOS output, about 36 uA (bench vcbuf_loop at tt, ibias included) |
+| vcbuf | cells/vcbuf.sp | gain-2 buffer from the DAC to vc: two-stage Miller op-amp, lvt PMOS input pair on its own n-well (fed from vdda through 2 Mohm, held by 6.6 pF), common-source PMOS output, about 36 uA (bench vcbuf_loop at tt, ibias included, CI's run of f32b3dc, schematic) |
 | replica | cells/replica.sp | the replica integrator: six rcell segment pairs, 1.5714 pF, one filter OTA on its own switched rail, powered down after calibration |
 | strongarm | cells/strongarm.sp | StrongARM latch comparator, PMOS input, SR latch |
 | ruftune | cells/ruftune.sp | the tuner (bias, strings, vcbuf, replica, comparator, kit cells, the logic) and the filter |

@@ -57,10 +57,10 @@ the same crossings gave 52.4..60.6 degrees alone; at ff, 85 C, 1.62 V the
 loop gain was 38.9 dB and vc sat 13 mV above twice its input at the bottom
 of the range, and the slowest large step there took 2,971 ns (60 pF, the
 large step down to the bottom, `signoff sim` vcbuf_loop on 003ecf3, the same
-cell; this table then read the 5 pF cases only, 2,073 ns). The same bench at
-ff, 85 C, 1.98 V (`signoff sim` vcbuf_loop_ip at ff_cold with temp 85, on
-13dea4e, schematic; code 30) gives 69.8 / 71.3 degrees and 3.85 mV. The 1
-LSB steps settle in 532..663 ns at the crossings.
+cell; this table then gave the large step to the top at 5 pF, 2,073 ns). The
+same bench at ff, 85 C, 1.98 V (`signoff sim` vcbuf_loop_ip at ff_cold with
+temp 85, on 13dea4e, schematic; code 30) gives 69.8 / 71.3 degrees and 3.85
+mV. The 1 LSB steps settle in 532..663 ns at the crossings.
 
 ## DAC, calibration and response
 

@@ -681,7 +681,8 @@ names the run that showed it (schematic level unless said).
   recovery from above the range in 1,693 ns (1,282 ns) and the 1 LSB steps
   10..15% slower, at most 668 ns; the slowest large step at ff, 85 C, 1.62 V
   fell to 1,597 ns from 2,971 ns (60 pF, the large step down to the bottom:
-  the crossings table had read the 5 pF cases only, 2,073 ns).
+  the crossings table had given the large step to the top at 5 pF, 2,073
+  ns).
 - CI's run of f32b3dc: every row met, but row tau_mismatch's worst at
   ss_hot is -3.12% (-1.47% in CI's run of 50290a8, limit +-4%): one of the
   ten draws froze 96 against 91..94 in the others. In a copy of that draw's

@@ -103,7 +103,7 @@ names (tt unless said):
 | least stopband loss, 4.8 to 100 kHz | 41.5 dB at every corner | ac |
 | gain at 1 kHz, after the whole start-up | -0.44 dB (the ideal response: -0.44 dB) | function |
 | THD, 1 kHz, 400 mVpp differential | -67.3 dB; -53.1 dB at ff_cold, the worst corner; -58.9 dB at ff, 85 C, 1.62 V with R and C low (row thd_hot_lowv) | thd |
-| calibrated at one end of -20..85 C and run at the other (ss_hot, ff_cold) | edge 3,316..3,552 Hz, ripple at most 0.66 dB; at ff from -20 C to 85 C at 1.98 V: 3,339 Hz, 0.60 dB; over 10 mismatch draws (make drift-mismatch on ba9a7fd, the vcbuf before 13dea4e) edge 3,246..3,575 Hz, ripple up to 1.07 dB, over 0.8 dB in 7 of 40 cases (the draws' own ripple, not the step) | drift |
+| calibrated at one end of -20..85 C and run at the other (ss_hot, ff_cold) | edge 3,316..3,552 Hz, ripple at most 0.66 dB; at ff from -20 C to 85 C at 1.98 V: 3,339 Hz, 0.60 dB; over 10 mismatch draws (make drift-mismatch on 7a30259) edge 3,270..3,583 Hz but 3,666 Hz in the one draw at ss_hot whose calibration froze 96 (`signoff/pending`, cal_dac_settle), ripple up to 0.82 dB, over 0.8 dB in 2 of 50 cases (the draws' own ripple, not the step) | drift |
 | output noise, 300 to 3,400 Hz (.noise, code frozen) | 106 uVrms; 96..110 uVrms over the corners | noise |
 | supply current after calibration, replica powered down | 228 uA | function |
 | calibration time, rst_n to cal_done | 65.5 clock cycles at every corner | cal |

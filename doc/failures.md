@@ -692,7 +692,10 @@ names the run that showed it (schematic level unless said).
   likely because the DAC now charges the pair's gate-to-bulk capacitance
   (not isolated). In that draw nw sat 7..41 mV above vdda (1.627..1.661 V),
   a current into the well through the 2 Mohm whose source was not found.
-  Listed in `signoff/pending` (cal_dac_settle).
+  Listed in `signoff/pending` (cal_dac_settle). make drift-mismatch on
+  7a30259 (the cells of 13dea4e, schematic) shows what it costs: that draw,
+  calibrated at 85 C and run at -20 C, has its edge at 3,666.2 Hz, over
+  3,604; the other 54 cases lie in 3,270..3,583 Hz.
 - The design review's R5 run (make review-r5 on d607b51, schematic): at
   ss_hot the calibration held at 1.52 V froze 96 against 93 at 1.62 V
   (94 before), 3 codes off against the review's 1; tt and ff_cold held
